@@ -1,0 +1,25 @@
+* bias: reference mirror and power-down gating
+.subckt bias VDD VSS IREF PD PDB NB PB
+
+* power-down inverter
+xinvp PDB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xinvn PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* reference diode
+* stays on in power-down, so IREF keeps a path to VSS and its usual voltage
+xref IREF IREF VSS VSS sg13_lv_nmos w=4u l=4u
+
+* gate switch and clamp
+xpass NB PDB IREF VSS sg13_lv_nmos w=0.5u l=0.13u
+xclampn NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* pmos reference, 0.25 uA
+xsinkp PB NB VSS VSS sg13_lv_nmos w=1u l=4u
+xdiodep PB PB VDD VDD sg13_lv_pmos w=4u l=2u
+xclampp PB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* gate decoupling
+* nb is held to VSS and pb to VDD, so mirror currents stay put while VDD ripples
+xcapn NB VSS cap_cmim w=10u l=10u
+xcapp PB VDD cap_cmim w=10u l=10u
+.ends bias
