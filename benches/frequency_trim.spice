@@ -1,0 +1,111 @@
+abbwake frequency trim: every FTRIM code at 1.2 V and 27 C
+* gear with steps of 2 ns at most, because a longer step into a trip stalls the solver
+.options method=gear
+.param code=32
+.param b0='code-2*floor(code/2)'
+.param b1='floor(code/2)-2*floor(code/4)'
+.param b2='floor(code/4)-2*floor(code/8)'
+.param b3='floor(code/8)-2*floor(code/16)'
+.param b4='floor(code/16)-2*floor(code/32)'
+.param b5='floor(code/32)-2*floor(code/64)'
+
+* supply and reference current
+vsupply vdd 0 {vdd}
+vosc vdd vddosc 0
+iref vdd iref 1u
+riref vdd iref 10meg
+ciref vdd iref 1p
+
+* power-down released at 0.1 us, so the run latch starts cleared
+vpd pdlevel 0 pwl(0 {vdd} 0.1u {vdd} 0.102u 0)
+rpd pdlevel pd 10k
+xbias vdd 0 iref pd pdb nb pb bias
+
+* one rising data edge once the bias has settled
+vdata datalevel 0 pwl(0 0 1.2u 0 1.202u {vdd})
+rdata datalevel data 1k
+
+* static pins
+vstop stoplevel 0 0
+rstop stoplevel stop 10k
+vtrim0 trimlevel0 0 {vdd*b0}
+rtrim0 trimlevel0 trim0 10k
+vtrim1 trimlevel1 0 {vdd*b1}
+rtrim1 trimlevel1 trim1 10k
+vtrim2 trimlevel2 0 {vdd*b2}
+rtrim2 trimlevel2 trim2 10k
+vtrim3 trimlevel3 0 {vdd*b3}
+rtrim3 trimlevel3 trim3 10k
+vtrim4 trimlevel4 0 {vdd*b4}
+rtrim4 trimlevel4 trim4 10k
+vtrim5 trimlevel5 0 {vdd*b5}
+rtrim5 trimlevel5 trim5 10k
+
+xosc vddosc 0 data stop pd pdb nb pb trim0 trim1 trim2 trim3 trim4 trim5 start clk relaxosc
+
+* correlator inputs
+cclk clk 0 5f
+cstart start 0 5f
+
+.control
+set num_threads=1
+set noinit
+save v(clk)
+
+* code 32 first, to size every later run
+alterparam vdd=1.2
+alterparam code=32
+reset
+option temp=27
+tran 2n 12u
+meas tran rise1 when v(clk)=0.6 rise=1
+meas tran fall1 when v(clk)=0.6 fall=1
+let frequency = 0.5 / (fall1 - rise1)
+let period = 2 * (fall1 - rise1)
+set period32 = $&period
+set f32 = $&frequency
+
+* every code, each from one ramp period after the first
+set code = 0
+set previous = 0
+set stepmax = 0
+set lowest = 1e12
+set highest = 0
+while $code < 64
+  if $code = 32
+    set frequency = $f32
+  else
+    alterparam code=$code
+    reset
+    option temp=27
+    let stop = 1.4u + 1.15 * $period32 * (36 + $code) / 68
+    tran 2n $&stop
+    meas tran rise1 when v(clk)=0.6 rise=1
+    meas tran fall1 when v(clk)=0.6 fall=1
+    let frequency = 0.5 / (fall1 - rise1)
+    set frequency = $&frequency
+  end
+  if $code > 0
+    let step = 100 * abs($previous - $frequency) / $previous
+    if step > $stepmax
+      set stepmax = $&step
+    end
+  end
+  if $frequency < $lowest
+    set lowest = $frequency
+  end
+  if $frequency > $highest
+    set highest = $frequency
+  end
+  echo "code $code frequency $frequency"
+  set previous = $frequency
+  let next = $code + 1
+  set code = $&next
+end
+
+let step_max_pct = $stepmax
+let range_down_pct = 100 * (1 - $lowest / $f32)
+let range_up_pct = 100 * ($highest / $f32 - 1)
+print step_max_pct range_down_pct range_up_pct
+.endc
+.end

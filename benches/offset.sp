@@ -1,0 +1,91 @@
+abbwake offset: offset before trim and threshold reach, referred to the comparator input
+.include $ROOT/cells/afe.spice
+.param thr_code=0 vtrim=1.2
+.func bit(c, k) {floor((c + 128) / pow(2, k)) - 2 * floor((c + 128) / pow(2, k + 1))}
+
+* trim conditions, 1.2 V and 27 C, at the corner's process
+vsupply vdd 0 {vtrim}
+
+* reference current from the chip
+iref vdd iref 1u
+rref vdd iref 10meg
+cref vdd iref 1p
+
+* power-down released
+rpd pd 0 10k
+xbias vdd 0 iref pd pdb nb pb bias
+
+* antenna through the match's series inductor, no carrier
+rantenna antenna 0 50
+lmatch antenna rfin 158n
+
+xafe vdd 0 rfin nb pd detp detn outp outn afe
+xcomparator vdd 0 outp outn detp detn nb pb pd thr0 thr1 thr2 thr3 thr4 thr5 thr6 data comparator
+cdata data 0 10f
+
+* threshold pins
+vthr0 thrlevel0 0 {vtrim * bit(thr_code, 0)}
+vthr1 thrlevel1 0 {vtrim * bit(thr_code, 1)}
+vthr2 thrlevel2 0 {vtrim * bit(thr_code, 2)}
+vthr3 thrlevel3 0 {vtrim * bit(thr_code, 3)}
+vthr4 thrlevel4 0 {vtrim * bit(thr_code, 4)}
+vthr5 thrlevel5 0 {vtrim * bit(thr_code, 5)}
+vthr6 thrlevel6 0 {vtrim * bit(thr_code, 6)}
+rthr0 thrlevel0 thr0 10k
+rthr1 thrlevel1 thr1 10k
+rthr2 thrlevel2 thr2 10k
+rthr3 thrlevel3 thr3 10k
+rthr4 thrlevel4 thr4 10k
+rthr5 thrlevel5 thr5 10k
+rthr6 thrlevel6 thr6 10k
+
+.control
+set num_threads=1
+set thr_temp = 27
+option temp=$thr_temp
+set thr_outp = outp
+set thr_outn = outn
+set thr_detp = detp
+set thr_detn = detn
+
+* zero crossing with no RF, and the chain's gain there
+.include $ROOT/benches/trim_threshold.inc
+
+* detector outputs at code 0 and at both ends
+setplot const
+let det_zero = 0
+let det_top = 0
+let det_bottom = 0
+alterparam thr_code=0
+reset
+option temp=$thr_temp
+op
+let det_zero = v(detp) - v(detn)
+alterparam thr_code=63
+reset
+option temp=$thr_temp
+op
+let det_top = v(detp) - v(detn)
+alterparam thr_code=-64
+reset
+option temp=$thr_temp
+op
+let det_bottom = v(detp) - v(detn)
+
+* offset: shift of the comparator input at code 0 from the design, through the gain at the crossing
+* reach: the smaller swing of the threshold from code 0 to either end, referred the same way
+let offset_det_mv = (thr_zero + thr_design) * thr_step_mv
+let reach_det_mv = 1000 * min(det_zero - det_top, det_bottom - det_zero)
+let offset_mv = offset_det_mv * thr_gain
+let reach_mv = reach_det_mv * thr_gain
+let zero_code = thr_zero
+let step_mv = thr_step_mv
+let gain = thr_gain
+print zero_code step_mv gain offset_det_mv reach_det_mv
+if thr_clamped = 0
+  print offset_mv reach_mv
+else
+  echo the zero crossing lies outside the code range
+end
+.endc
+.end

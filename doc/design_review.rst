@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and calculation, against the specification and the plan alone. Each finding below is a case that fails the plan as first written, with its fix and the run that covers it. A second set of cases (S1 to S3) came from a later reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A settling glitch after power-down release starts a frame, the first mismatch asserts STOP, and nothing but PD clears it, so the frame at 50 us is never checked.
+     - high
+     - The oscillator sends START on a rising DATA edge while idle; START clears the correlator's index, count and STOP, and the run latch is set-dominant while START lasts.
+     - Logic bench case ``aborted_then_valid``; the receiver bench's false start 20 us after release.
+   * - R2
+     - Cascaded NMOS pairs with moderately inverted PMOS diode loads leave the second tail below 0 V at ss, 1.08 V, 0 C.
+     - high
+     - rhigh detector loads with a 0.25 V drop; PMOS bleed sources carry three quarters of each baseband branch so the diodes stay in weak inversion.
+     - Operating-point table at ss_cold (design notes); every receiver row at ss_cold.
+   * - R3
+     - Gear integration, or trapezoidal integration at a coarse step, detunes the L-match by 1.3 to 8.8 dB.
+     - high
+     - Trapezoidal integration in every deck that carries the carrier, with the step set by truncation-error control at a tolerance where halving the step moves RFIN by at most 0.2 dB.
+     - Step-halving and transient-against-AC runs of RFIN at tt (design notes).
+   * - R4
+     - The receiver runs did not fit the time budget of CI.
+     - high
+     - Budget from the counted deck; RF steps only while the carrier is on; the CI signature 10010010; seven receiver runs in one wave.
+     - Device count and CPU time of the receiver bench (design notes).
+   * - R5
+     - A six-bit threshold trim in the comparator could not reach 4 sigma of the offset.
+     - high
+     - THR[6:0] in two's complement, current injected at the detector outputs, 32 um\ :sup:`2` detector and first-stage pairs.
+     - ``offset`` bench and the goal ``threshold_trim_sigmas``.
+   * - R6
+     - A threshold made in the comparator rose with temperature while the square-law '1' level fell.
+     - medium
+     - A threshold current from IREF at the detector loads, flat with temperature, at about 0.42 of the typical '1' level.
+     - Threshold ratio printed by the receiver bench at every corner and sample.
+   * - R7
+     - The frequency trim's range and step contradicted each other.
+     - low
+     - A fixed capacitor of 34 to 38 units plus six binary-weighted units.
+     - ``frequency_trim`` bench; ``oscillator_error`` at ff_hot.
+   * - S1
+     - With TOL of 1 or more, a DATA glitch shorter than half a bit before a valid frame is sampled as 0 but does not stop the check, so the frame's bits are compared with the wrong signature bits and WAKE never comes.
+     - high
+     - STOP is asserted whenever the first sample of a frame is 0, whatever TOL is.
+     - Logic bench case ``glitch_before_frame`` (TOL = 1, signature 10110100).
+   * - S2
+     - The ripple bench reported only WAKE, so supply ripple that made DATA chatter, or a single DATA pulse that only a larger TOL would turn into a wake, passed unseen.
+     - medium
+     - The ripple bench reports a wake for any rising DATA edge once the receiver has settled with the ripple applied.
+     - ``ripple`` bench (figures ``wake`` and ``data_edges``).
+   * - S3
+     - The order of the signature pins was not defined, so a user could tie SIG in the reverse of the RTL's order and never wake.
+     - high
+     - SIG[0] is compared with the first received bit in both modes; the benches use the signature 10010010, which is not a palindrome.
+     - Logic bench case ``reversed_signature``; the port table in the README.
