@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-.PHONY: all receiver test signoff clean
+.PHONY: all receiver test signoff clean rf-step op-table
 all:
 
 include $(wildcard mk/*.mk)
@@ -18,3 +18,11 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# integration step of the carrier, recorded in the design notes
+rf-step:
+	$(SIGNOFF) sim signoff/abbwake.toml rf_step --corner tt --out build/rf_step
+
+# operating points at the cold, slow, low-supply corner
+op-table:
+	$(SIGNOFF) sim signoff/abbwake.toml op_table --corner ss_cold --out build/op_table

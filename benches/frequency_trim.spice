@@ -1,4 +1,4 @@
-abbwake frequency trim: every FTRIM code at 1.2 V and 27 C
+abbwake frequency trim: every FTRIM code at 1.2 V and 27 C, and at the corner's own supply and temperature
 * gear with steps of 2 ns at most, because a longer step into a trip stalls the solver
 .options method=gear
 .param code=32
@@ -11,7 +11,6 @@ abbwake frequency trim: every FTRIM code at 1.2 V and 27 C
 
 * supply and reference current
 vsupply vdd 0 {vdd}
-vosc vdd vddosc 0
 iref vdd iref 1u
 riref vdd iref 10meg
 ciref vdd iref 1p
@@ -41,71 +40,111 @@ rtrim4 trimlevel4 trim4 10k
 vtrim5 trimlevel5 0 {vdd*b5}
 rtrim5 trimlevel5 trim5 10k
 
-xosc vddosc 0 data stop pd pdb nb pb trim0 trim1 trim2 trim3 trim4 trim5 start clk relaxosc
+xosc vdd 0 data stop pd pdb nb pb trim0 trim1 trim2 trim3 trim4 trim5 start clk relaxosc
 
 * correlator inputs
 cclk clk 0 5f
 cstart start 0 5f
 
+* temperature readout for the control block
+btemp temperature 0 v=temper
+
 .control
 set num_threads=1
 set noinit
-save v(clk)
+save v(clk) v(temperature)
 
-* code 32 first, to size every later run
-alterparam vdd=1.2
-alterparam code=32
-reset
-option temp=27
-tran 2n 12u
-meas tran rise1 when v(clk)=0.6 rise=1
-meas tran fall1 when v(clk)=0.6 fall=1
-let frequency = 0.5 / (fall1 - rise1)
-let period = 2 * (fall1 - rise1)
-set period32 = $&period
-set f32 = $&frequency
+* corner supply and temperature
+let supply = @vsupply[dc]
+set vcorner = $&supply
+tran 1n 2n
+let celsius = v(temperature)[0]
+set tcorner = $&celsius
 
-* every code, each from one ramp period after the first
-set code = 0
-set previous = 0
+* the trim conditions first, then the corner's own where they differ
+* each figure is the worse of the two sweeps
 set stepmax = 0
-set lowest = 1e12
-set highest = 0
-while $code < 64
-  if $code = 32
-    set frequency = $f32
+set downmin = 1e3
+set upmin = 1e3
+set pass = 1
+while $pass le 2
+  if $pass eq 1
+    set vrun = 1.2
+    set trun = 27
   else
-    alterparam code=$code
-    reset
-    option temp=27
-    let stop = 1.4u + 1.15 * $period32 * (36 + $code) / 68
-    tran 2n $&stop
-    meas tran rise1 when v(clk)=0.6 rise=1
-    meas tran fall1 when v(clk)=0.6 fall=1
-    let frequency = 0.5 / (fall1 - rise1)
-    set frequency = $&frequency
+    set vrun = $vcorner
+    set trun = $tcorner
   end
-  if $code > 0
-    let step = 100 * abs($previous - $frequency) / $previous
-    if step > $stepmax
-      set stepmax = $&step
+
+  * code 32 first, to size every later run
+  alterparam vdd=$vrun
+  alterparam code=32
+  reset
+  option temp=$trun
+  tran 2n 12u
+  meas tran rise1 when v(clk)=0.6 rise=1
+  meas tran fall1 when v(clk)=0.6 fall=1
+  let frequency = 0.5 / (fall1 - rise1)
+  let period = 2 * (fall1 - rise1)
+  set period32 = $&period
+  set f32 = $&frequency
+
+  * every code, each from one ramp period after the first
+  set code = 0
+  set previous = 0
+  set lowest = 1e12
+  set highest = 0
+  while $code lt 64
+    if $code eq 32
+      set frequency = $f32
+    else
+      alterparam code=$code
+      reset
+      option temp=$trun
+      let stop = 1.4u + 1.15 * $period32 * (36 + $code) / 68
+      tran 2n $&stop
+      meas tran rise1 when v(clk)=0.6 rise=1
+      meas tran fall1 when v(clk)=0.6 fall=1
+      let frequency = 0.5 / (fall1 - rise1)
+      set frequency = $&frequency
+    end
+    if $code gt 0
+      let step = 100 * abs($previous - $frequency) / $previous
+      if step gt $stepmax
+        set stepmax = $&step
+      end
+    end
+    if $frequency lt $lowest
+      set lowest = $frequency
+    end
+    if $frequency gt $highest
+      set highest = $frequency
+    end
+    echo "code $code frequency $frequency at $vrun V and $trun C"
+    set previous = $frequency
+    let next = $code + 1
+    set code = $&next
+  end
+  let down = 100 * (1 - $lowest / $f32)
+  let up = 100 * ($highest / $f32 - 1)
+  if down lt $downmin
+    set downmin = $&down
+  end
+  if up lt $upmin
+    set upmin = $&up
+  end
+
+  if $vcorner eq 1.2
+    if $tcorner eq 27
+      break
     end
   end
-  if $frequency < $lowest
-    set lowest = $frequency
-  end
-  if $frequency > $highest
-    set highest = $frequency
-  end
-  echo "code $code frequency $frequency"
-  set previous = $frequency
-  let next = $code + 1
-  set code = $&next
+  let nextpass = $pass + 1
+  set pass = $&nextpass
 end
-
 let step_max_pct = $stepmax
-let range_down_pct = 100 * (1 - $lowest / $f32)
-let range_up_pct = 100 * ($highest / $f32 - 1)
+let range_down_pct = $downmin
+let range_up_pct = $upmin
 print step_max_pct range_down_pct range_up_pct
 .endc
 .end

@@ -11,7 +11,6 @@ abbwake oscillator: trim at 1.2 V and 27 C, then error and start at the corner's
 
 * supply and reference current
 vsupply vdd 0 {vdd}
-vosc vdd vddosc 0
 iref vdd iref 1u
 riref vdd iref 10meg
 ciref vdd iref 1p
@@ -41,7 +40,7 @@ rtrim4 trimlevel4 trim4 10k
 vtrim5 trimlevel5 0 {vdd*b5}
 rtrim5 trimlevel5 trim5 10k
 
-xosc vddosc 0 data stop pd pdb nb pb trim0 trim1 trim2 trim3 trim4 trim5 start clk relaxosc
+xosc vdd 0 data stop pd pdb nb pb trim0 trim1 trim2 trim3 trim4 trim5 start clk relaxosc
 
 * correlator inputs
 cclk clk 0 5f

@@ -107,7 +107,7 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator):
         f'.include "{correlator}"',
         f'.include "{ROOT}/cells/abbwake.spice"',
         f'.include "{ROOT}/benches/match.spice"',
-        f".param vsup={corner_vdd} thr_code=0 ftrim_code=32 tol_code={case.tolerance} ripple=0 pd_until={RELEASE} rf_on=1",
+        f".param vsup={corner_vdd} thr_code=0 ftrim_code=32 tol_code={case.tolerance} ripple=0 pd_high={corner_vdd} pd_until={RELEASE} rf_on=1",
         "",
         "* supply with its source resistance, ripple in series",
         "vsupply supply 0 {vsup}",
@@ -121,7 +121,7 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator):
         "cref rail iref 1p",
         "",
         "* power-down pin",
-        "vpd pd_drive 0 pwl(0 {vsup} {pd_until} {vsup} {pd_until + 1n} 0)",
+        "vpd pd_drive 0 pwl(0 {pd_high} {pd_until} {pd_high} {pd_until + 1n} 0)",
         "rpd pd_drive pd 10k",
         "",
         "* antenna and match",
@@ -144,7 +144,7 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator):
         "",
         "* threshold trim at 1.2 V, 27 C",
         f"alterparam vsup={TRIM_VDD}",
-        "alterparam pd_until=0",
+        "alterparam pd_high=0",
         "alterparam rf_on=0",
         "reset",
         f"set thr_temp = {TRIM_TEMP:g}",
@@ -158,6 +158,7 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator):
         f"alterparam thr_code=$&thr_trim",
         f"alterparam ftrim_code=$&ftrim_trim",
         f"alterparam tol_code={case.tolerance}",
+        f"alterparam pd_high={corner_vdd}",
         f"alterparam pd_until={RELEASE}",
         f"alterparam ripple={case.ripple}",
         "alterparam rf_on=1",
@@ -191,6 +192,7 @@ def ftrim_search():
         "let ftrim_failed = 0",
         "alterparam thr_code=-64",
         "alterparam tol_code=7",
+        f"alterparam pd_high={TRIM_VDD}",
         "alterparam pd_until=1u",
         "while ftrim_tries lt 4",
         "  alterparam ftrim_code=$&ftrim_next",
@@ -231,7 +233,8 @@ def ftrim_search():
         "if ftrim_failed eq 1",
         "  echo ftrim_failed = 1",
         "end",
-        "echo ftrim_error_pct = $&ftrim_best_error",
+        "let ftrim_error_pct = 100 * ftrim_best_error",
+        "echo ftrim_error_pct = $&ftrim_error_pct",
     ]
 
 
@@ -259,9 +262,13 @@ def figures(case, table, values, corner_vdd):
         result["wake"] = int(bool(wake_edges) or bool(late))
         result["data_edges"] = len(late)
     if case.name == "receiver":
-        current = -table["i(vmeter)"]
+        current = table["i(vmeter)"]
         result["pd_current_na"] = mean(time, current, 0.5e-6, RELEASE - 0.1e-6) * 1e9
-        result["idle_current_ua"] = mean(time, current, RELEASE + 12e-6, RELEASE + 19e-6) * 1e6
+        # between the false start's abort and the frame, with the oscillator idle
+        quiet = (RELEASE + 30e-6, case.frame_start - 3e-6)
+        if any(quiet[0] < edge < quiet[1] for edge in crossings(time, table["v(clk)"], half)):
+            raise MeasurementError("the oscillator ran in the window of the idle current")
+        result["idle_current_ua"] = mean(time, current, *quiet) * 1e6
         difference = table["v(xdut.detp)"] - table["v(xdut.detn)"]
         idle = mean(time, difference, case.frame_start - 4e-6, case.frame_start - 0.2e-6)
         one = mean(time, difference, case.frame_start + 3.5e-6, case.frame_start + 4.9e-6)

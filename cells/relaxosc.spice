@@ -2,7 +2,7 @@
 .subckt relaxosc VDD VSS DATA STOP PD PDB NB PB FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 START CLK
 
 * switched rail
-* 2.3 uA at under 2 mV drop, long enough to keep idle leakage low
+* 2.3 uA at 5 mV drop, common to every source; long for low idle leakage
 xheader rail run_n VDD VDD sg13_lv_pmos w=2u l=0.3u
 
 * reference and ramp currents
@@ -12,40 +12,42 @@ xsourceref reference PB rail VDD sg13_lv_pmos w=16u l=2u
 xsourceramp ramp PB rail VDD sg13_lv_pmos w=8u l=2u
 
 * reference resistor
-* 110 kohm rsil and 150 kohm rhigh, first-order tempcos cancel
+* 110 kohm rsil in 100 legs, about 8 mm of poly, as the tempco balance needs
 xrsil reference split VSS rsil w=0.5u l=80.3u b=99
-* 0.23 V reference at 0.9 uA
+* 150 kohm rhigh, 0.23 V reference at 0.9 uA
 xrhigh split VSS VSS rhigh w=0.5u l=46.1u b=0
 
 * ramp capacitor
 * 35 units of 7 x 7 um
 xcfix ramp VSS cap_cmim w=41.4u l=41.4u
 * binary trim units
-xc0 ramp trim0 cap_cmim w=7u l=7u
+xc0 trim0 VSS cap_cmim w=7u l=7u
 * 2 units
-xc1 ramp trim1 cap_cmim w=7u l=14u
+xc1 trim1 VSS cap_cmim w=7u l=14u
 * 4 units
-xc2 ramp trim2 cap_cmim w=14u l=14u
+xc2 trim2 VSS cap_cmim w=14u l=14u
 * 8 units
-xc3 ramp trim3 cap_cmim w=14u l=28u
+xc3 trim3 VSS cap_cmim w=14u l=28u
 * 16 units
-xc4 ramp trim4 cap_cmim w=28u l=28u
+xc4 trim4 VSS cap_cmim w=28u l=28u
 * 32 units
-xc5 ramp trim5 cap_cmim w=28u l=56u
+xc5 trim5 VSS cap_cmim w=28u l=56u
 
 * trim switches
+* they switch the top plates, because an open bottom plate is kicked below VSS at every dump
+* and its switch then conducts, which made the period drift with leakage
 * on-resistance times unit capacitance well under 1 ns
-xs0 trim0 FTRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs0 ramp FTRIM0 trim0 VSS sg13_lv_nmos w=0.5u l=0.13u
 * as bit 0
-xs1 trim1 FTRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs1 ramp FTRIM1 trim1 VSS sg13_lv_nmos w=0.5u l=0.13u
 * as bit 0
-xs2 trim2 FTRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs2 ramp FTRIM2 trim2 VSS sg13_lv_nmos w=0.5u l=0.13u
 * scaled with its capacitor
-xs3 trim3 FTRIM3 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xs3 ramp FTRIM3 trim3 VSS sg13_lv_nmos w=1u l=0.13u
 * scaled with its capacitor
-xs4 trim4 FTRIM4 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xs4 ramp FTRIM4 trim4 VSS sg13_lv_nmos w=2u l=0.13u
 * scaled with its capacitor
-xs5 trim5 FTRIM5 VSS VSS sg13_lv_nmos w=4u l=0.13u
+xs5 ramp FTRIM5 trim5 VSS sg13_lv_nmos w=4u l=0.13u
 
 * comparator input pair
 * 1 uA tail, four pb units, for a short decision
@@ -96,7 +98,7 @@ xtripbn trip_n trip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * ramp reset
 * 1.5 ns with 7.2 pF at code 63, and 2.5 nA leakage at ff and 70 C
 xdump ramp trip VSS VSS sg13_lv_nmos w=4u l=0.13u
-* realignment stack, as the dump switch
+* realignment stack, held about 100 ns, longer than a trip already under way
 xalignramp ramp DATA alignramp VSS sg13_lv_nmos w=2u l=0.13u
 * as above
 xalignramp2 alignramp delay_n VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -138,7 +140,7 @@ xkeepn CLK clk_n VSS VSS sg13_lv_nmos w=0.15u l=4u
 xalignclk CLK DATA alignclk VSS sg13_lv_nmos w=0.6u l=0.13u
 * as above
 xalignclk2 alignclk delay_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-* idle clear
+* idle clear, so clk stays low between frames
 xidleclk CLK run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * run latch
@@ -162,8 +164,8 @@ xstop run STOP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xpd run PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * start pulse
-* 43 ns time constant, so start lasts about 30 ns
-xrslow run run_slow VSS rhigh w=0.5u l=203u b=0
+* 32 ns time constant, so start lasts about 30 ns
+xrslow run run_slow VSS rhigh w=0.5u l=150u b=0
 * 7 x 7 um
 xcslow run_slow VSS cap_cmim w=7u l=7u
 * series pull-up

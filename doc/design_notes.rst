@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each entry is a failure met while the receiver was designed, with its cause and fix. Figures are from the schematic, with estimated wire loads, unless an entry says otherwise.
+
+Detector and baseband
+---------------------
+
+Detector current 0.43 uA instead of 0.25 uA
+   The sg13_lv NMOS drain current rises 30 to 50 % per volt of drain voltage in weak inversion, even at L = 16 um, so a mirror from NB to the detector's drain voltage was far off. The detector's gate bias now comes from a local mirror into a diode-connected device of the detector's own length, sized by simulation.
+
+195 fF at RFIN and 28 mV of conversion
+   A 4 Mohm gate-bias resistor added its own spread capacitance, and a long M_D added gate capacitance. The bias resistors are now 1 Mohm and M_D is a short, wide 16/2 device in deep weak inversion: 78 fF of detector at RFIN and 40 mV of differential output for 28 mV peak at RFIN.
+
+Stage gain of 7 dB, then 21 to 32 dB across corners
+   The tail ran high for the drain-voltage reason above, and tail and bleed devices had unlike geometry, so their ratio moved with process. Tails, bleeds and their bias are now built from one unit device (with m), which gives 11.3 to 11.8 dB a stage at every corner.
+
+Chain gain at the crossing from 11.6 to 94 over mismatch samples
+   One 2 um\ :sup:`2` device set the bleed current of both stages. Larger unit devices bring it to 10.9 to 20.1.
+
+Supply rejection margin of 41.7 dB
+   The 1 pF on IREF lets reference-current ripple rise above 16 kHz. Filtering PB inside the afe made it worse (the resistor's capacitance to VSS, and lost tracking between tail and bleed). NB alone is filtered near 40 kHz, and the bleed bias is made inside the afe from the filtered NB. The high-frequency supply gain that remained came from DAC switches above their current sources, which followed the supply-referred THR levels and pushed charge into DETP and DETN. The switches now sit below the sources, with a dummy that balances drain area between DETP and DETN. Margin at tt with five samples: 51.1 dB or more (``signoff sim signoff/abbwake.toml psrr --corner tt``).
+
+Power-down current of 460 nA at ff_hot
+   The 16/2 low-Vt detector pair leaked 411 nA with its gates at VSS. A thick-oxide PMOS header, driven by PD, now feeds both detector loads, and envdet and afe take PD as a port. The header is shared by both loads, so its small drop is common mode.
+
+RF match not realisable with 344 fF at RFIN
+   A 254 fF tuning capacitor on chip brought RFIN to 344 fF in parallel with 493 kohm. With an inductor Q of 30, the input resistance of the match is then about 21 ohm at resonance, and S11 cannot reach -10 dB. The tuning capacitor was removed. The core presents 84 fF in parallel with 570 kohm at 750 MHz, and the off-chip match is 157.8 nH in series with a 200 fF shunt capacitor: 19.3 dB from the source's open-circuit voltage to RFIN and S11 of -12.5 dB by calculation, within 0.9 dB over a 15 % change of the core's capacitance. The '1' level rose with the higher RFIN swing, so the DAC's fixed current was raised from 16 to 28 units to keep the design threshold near 0.42 of the '1' level.
+
+Threshold DAC
+-------------
+
+DAC MSB worth twice its weight
+   A narrow-width effect between a 0.5 um unit and a 32 um MSB. Each bit is now a number of equal unit cells.
+
+Zero code moved by 6 at ff_hot
+   The balancing dummy, with its gate at VSS, leaked 16 nA, and open low-Vt switches leaked 1 to 2 nA each. The dummy's drain is tied to its source, and the switches are thick-oxide devices, which leak picoamperes.
+
+Threshold-to-signal ratio spread of 20 % across corners
+   The DAC unit current and the detector current came through unlike mirror chains. The DAC reference is now built the same way as the detector's gate bias, and the ratio moves by 3 % or less from 0 to 70 C at every process corner.
+
+Simulation
+----------
+
+Trim searches lost their vectors
+   Vectors made with ``let`` after an ``op`` or ``tran`` live in that analysis's plot and vanish from view at the next one. The searches create their vectors in the const plot and carry results out of each transient through control variables.
+
+A reset restores the deck's temperature
+   ``reset`` reloads the circuit at the temperature of its ``.temp`` line, so a trim at 27 C lost its temperature after the first code. Every reset in the trim searches is followed by ``option temp``.
+
+Comparison operators in control statements
+   ``<`` and ``>`` inside a ``let`` are read as file redirection. The control scripts use ``lt``, ``gt``, ``le``, ``ge`` and ``eq``.
+
+Correlator co-simulation
+------------------------
+
+A 48-bit input vector arrived corrupted
+   The d_cosim shim sets input bits with a shift of an ``int``, so bit 47 arrived as bit 15. The wrapper takes two 24-bit vectors.
+
+The shared library came out as a hidden file
+   vlnggen names its output after the first ``.v`` file and finds none among ``.sv`` sources. The make rule renames it and checks the order of the wrapper's inputs.
+
+A model library that fails to load is only a message
+   ngspice runs on with the outputs held low. ``make cosim-check`` and the receiver bench search the log for it.

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+import receiver
+from waveform import MeasurementError
+
+
+def table(case, wake_at=None, stop_at=None, clk_edges=(), one_mv=60.0, idle_ua=4.0, pd_na=30.0):
+    time = np.arange(0, case.stop + 5e-9, 10e-9)
+    def step(at):
+        return np.where(time >= at, 1.2, 0.0) if at is not None else np.zeros_like(time)
+    clk = np.zeros_like(time)
+    for edge in clk_edges:
+        clk[(time >= edge) & (time < edge + 1e-6)] = 1.2
+    current = np.where(time < receiver.RELEASE, pd_na * 1e-9, idle_ua * 1e-6)
+    detn = np.full_like(time, 0.95)
+    frame = case.frame_start
+    detn[(time >= frame) & (time < frame + receiver.BIT)] -= one_mv * 1e-3
+    return {"time": time, "v(wake)": step(wake_at), "v(data)": np.zeros_like(time), "v(clk)": clk,
+            "v(xdut.detp)": np.full_like(time, 0.95), "v(xdut.detn)": detn, "v(xdut.stop)": step(stop_at),
+            "i(vmeter)": current}
+
+
+VALUES = {"trims_done": 1, "thr_trim": 2.0, "thr_zero": -26.0, "thr_step_mv": 1.0, "ftrim_trim": 31.0}
+
+
+def test_receiver_figures_have_known_answers():
+    case = receiver.scenario("receiver")
+    result = receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6), VALUES, 1.2)
+    assert result["wake"] == 1
+    assert result["wake_time_us"] == pytest.approx(88.0, abs=0.02)
+    assert result["pd_current_na"] == pytest.approx(30.0, rel=0.02)
+    assert result["idle_current_ua"] == pytest.approx(4.0, rel=1e-6)
+    assert result["one_level_mv"] == pytest.approx(60.0, rel=0.01)
+    assert result["threshold_ratio"] == pytest.approx(28.0 / 60.0, rel=0.01)
+
+
+def test_a_wake_before_the_frame_is_no_correct_wake():
+    case = receiver.scenario("receiver")
+    result = receiver.figures(case, table(case, wake_at=30e-6, stop_at=90e-6), VALUES, 1.2)
+    assert result["wake"] == 0
+
+
+def test_no_wake_prints_no_wake_time():
+    case = receiver.scenario("receiver")
+    result = receiver.figures(case, table(case, stop_at=60e-6), VALUES, 1.2)
+    assert result["wake"] == 0 and "wake_time_us" not in result
+
+
+def test_a_running_oscillator_in_the_idle_window_fails():
+    case = receiver.scenario("receiver")
+    with pytest.raises(MeasurementError):
+        receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6, clk_edges=[40e-6]), VALUES, 1.2)
+
+
+def test_false_wake_needs_the_frame_ended():
+    case = receiver.scenario("false_wake")
+    assert receiver.figures(case, table(case, stop_at=60e-6), VALUES, 1.2)["wake"] == 0
+    assert receiver.figures(case, table(case, wake_at=70e-6, stop_at=60e-6), VALUES, 1.2)["wake"] == 1
+    with pytest.raises(MeasurementError):
+        receiver.figures(case, table(case), VALUES, 1.2)
+
+
+def test_ripple_counts_late_data_edges_only():
+    case = receiver.scenario("ripple")
+    quiet = table(case)
+    quiet["v(data)"] = np.where((quiet["time"] > 5e-6) & (quiet["time"] < 8e-6), 1.2, 0.0)
+    assert receiver.figures(case, quiet, VALUES, 1.2)["wake"] == 0
+    late = table(case)
+    late["v(data)"] = np.where((late["time"] > 40e-6) & (late["time"] < 40.1e-6), 1.2, 0.0)
+    result = receiver.figures(case, late, VALUES, 1.2)
+    assert result["wake"] == 1 and result["data_edges"] == 1
+
+
+def test_an_unfinished_trim_fails():
+    case = receiver.scenario("receiver")
+    with pytest.raises(MeasurementError):
+        receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6), {"trims_done": 0}, 1.2)
+    with pytest.raises(MeasurementError):
+        receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6), dict(VALUES, ftrim_failed=1), 1.2)
+
+
+def test_bursts_follow_the_signature_first_bit_first():
+    bursts = receiver.bursts_of("10010010", 50e-6)
+    assert np.allclose(bursts, [(50e-6, 55e-6), (65e-6, 70e-6), (80e-6, 85e-6)], rtol=0, atol=1e-12)
+    assert np.allclose(receiver.bursts_of("0110", 0.0), [(5e-6, 15e-6)], rtol=0, atol=1e-12)
+
+
+def test_signature_pins_put_the_first_bit_on_sig0():
+    bits = receiver.signature_bits("10010010")
+    assert bits[:8] == [1, 0, 0, 1, 0, 0, 1, 0] and len(bits) == 40 and sum(bits[8:]) == 0
+
+
+def test_envelope_has_real_edges():
+    text = receiver.envelope([(1e-6, 2e-6)], edge=10e-9)
+    assert text.split() == ["0", "0", "1e-06", "0", "1.01e-06", "1", "2e-06", "1", "2.01e-06", "0"]
+
+
+def test_echoed_values_are_read_and_garbage_fails():
+    assert receiver.echoed("thr_trim = 3\nnoise line\nftrim_trim = 31\n") == {"thr_trim": 3.0, "ftrim_trim": 31.0}
+    with pytest.raises(MeasurementError):
+        receiver.echoed("thr_trim = three\n")
