@@ -39,6 +39,30 @@ Zero code moved by 6 at ff_hot
 Threshold-to-signal ratio spread of 20 % across corners
    The DAC unit current and the detector current came through unlike mirror chains. The DAC reference is now built the same way as the detector's gate bias, and the ratio moves by 3 % or less from 0 to 70 C at every process corner.
 
+Oscillator
+----------
+
+Ramp reset too short
+   The reset ended as soon as the comparator recovered, after about 8 ns, and left 23 mV on the ramp. A timed pulse now resets it: the comparator output is latched low and released by a 20 ns RC. A shorter pulse left 7.7 mV on 7.2 pF at code 63, so the RC stays and the dump switch is 4 um wide.
+
+Divider toggled twice
+   The slow falling edge of the trip pulse let both pass gates of the divider conduct at once. A PMOS pulls the comparator output up at release, which gives the pulse a sharp end.
+
+Period drifted with leakage
+   Trim capacitors switched at their bottom plates were kicked below VSS at every reset, so their open switches conducted, and the period moved by about 3 % at ss, 1.32 V, 0 C. The switches now connect the top plates to the ramp.
+
+Run latch metastable at the operating point
+   With PD low from the start of a run, the latch settled near 0.55 V. The benches hold PD for the first part of every run, as at a real power-up.
+
+START fired during power-down
+   A DATA edge with PD asserted set the latch against the clear, and drew 1.6 uA. A device on PDB in the latch's set stack blocks it.
+
+Comparator output floating in power-down
+   PB at VDD turns off the second stage's load, and the trip loop hung at mid-rail drawing 18 uA. A pull-up gated by the run latch holds that node while idle.
+
+Timestep too small at trips
+   Long steps into a trip failed Newton and could not recover at tiny steps on the high-impedance IREF node. The oscillator's own benches use gear with a 2 ns maximum step, which agrees with 1 ns steps within 0.01 %. The receiver benches keep trapezoidal integration for the carrier and have not met the failure.
+
 Simulation
 ----------
 
