@@ -2,15 +2,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-.PHONY: all receiver test signoff clean rf-step op-table
+.PHONY: all setup receiver test signoff clean rf-step op-table
 all:
 
 include $(wildcard mk/*.mk)
 
-receiver: all
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+receiver: setup all
 	$(SIGNOFF) sim signoff/abbwake.toml receiver --corner tt --out build/receiver
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

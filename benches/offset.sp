@@ -6,6 +6,11 @@ abbwake offset: offset before trim and threshold reach, referred to the comparat
 * trim conditions, 1.2 V and 27 C, at the corner's process
 vsupply vdd 0 {vtrim}
 
+* corner supply and temperature, read by the control block
+vcorner cornersupply 0 {vdd}
+rcorner cornersupply 0 1meg
+btemp temperature 0 v=temper
+
 * reference current from the chip
 iref vdd iref 1u
 rref vdd iref 10meg
@@ -41,6 +46,14 @@ rthr6 thrlevel6 thr6 10k
 
 .control
 set num_threads=1
+
+* the corner's own conditions, before the trim temperature is set
+op
+let corner_vdd = v(cornersupply)
+let corner_temp = v(temperature)
+set vcorner = $&corner_vdd
+set tcorner = $&corner_temp
+
 set thr_temp = 27
 option temp=$thr_temp
 set thr_outp = outp
@@ -76,6 +89,36 @@ let det_bottom = v(detp) - v(detn)
 * reach: the smaller swing of the threshold from code 0 to either end, referred the same way
 let offset_det_mv = (thr_zero + thr_design) * thr_step_mv
 let reach_det_mv = 1000 * min(det_zero - det_top, det_bottom - det_zero)
+
+* the reach again at the corner's own supply and temperature, where they differ; the smaller counts
+let corner_differs = abs($vcorner - 1.2) gt 1m or abs($tcorner - 27) gt 0.01
+if corner_differs
+  set offset_trim = $&offset_det_mv
+  set reach_trim = $&reach_det_mv
+  alterparam vtrim=$vcorner
+  alterparam thr_code=0
+  reset
+  option temp=$tcorner
+  op
+  let corner_level = v(detp) - v(detn)
+  set corner_zero = $&corner_level
+  alterparam thr_code=63
+  reset
+  option temp=$tcorner
+  op
+  let corner_level = v(detp) - v(detn)
+  set corner_top = $&corner_level
+  alterparam thr_code=-64
+  reset
+  option temp=$tcorner
+  op
+  let corner_level = v(detp) - v(detn)
+  set corner_bottom = $&corner_level
+  setplot const
+  let reach_corner_mv = 1000 * min($corner_zero - $corner_top, $corner_bottom - $corner_zero)
+  let offset_det_mv = $offset_trim
+  let reach_det_mv = min($reach_trim, reach_corner_mv)
+end
 let offset_mv = offset_det_mv * thr_gain
 let reach_mv = reach_det_mv * thr_gain
 let zero_code = thr_zero

@@ -17,6 +17,8 @@ SIGNATURE = "10010010"
 EDGE = 10e-9
 # with the header's reltol of 1e-4, trap at this truncation tolerance takes about 34 ps steps on the carrier
 RF_TRTOL = 1
+# no carrier, so ngspice's own truncation tolerance serves
+BASEBAND_TRTOL = 7
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 FTRIM_RATIO = 36.0
 
@@ -134,7 +136,10 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator):
         "",
         f"xdut vdd 0 rfin iref pd {pin_list()} abbwake",
         "cwake wake 0 10f",
-        f".options method=trap trtol={RF_TRTOL}",
+        f".options method=trap trtol={RF_TRTOL if case.bursts else BASEBAND_TRTOL}",
+        # a picoampere to VSS at every node lets the trim's operating points converge where the idle
+        # oscillator leaves nodes floating; it is a thousandth of the threshold DAC's unit
+        ".options rshunt=1e12",
         "",
         ".control",
         "set num_threads=1",

@@ -66,6 +66,15 @@ Timestep too small at trips
 Simulation
 ----------
 
+Trim operating points failed to converge in some mismatch samples
+   In the full receiver deck, the operating points of the threshold search aborted at tt sample 2 and at both ss_cold samples (gmin and source stepping failed on the idle oscillator's floating comparator nodes), and the search read garbage. A nodeset on the run latch did not help. The receiver benches now add ``rshunt=1e12``, a picoampere to VSS per volt at every node, a thousandth of the DAC unit, and the operating points converge by dynamic gmin stepping. The bench still fails when ngspice reports an aborted analysis.
+
+Trim benches refused at ss_cold and ff_hot
+   The offset and frequency_trim benches ran only at 1.2 V and 27 C, where the parts are trimmed, and the sign-off tool refuses a deck that runs at one temperature other than its corner's. Both benches now also run at the corner's own supply and temperature and report the worse figure: the smaller reach, the larger step.
+
+Ripple bench far slower than planned
+   Sixty microseconds of 10 MHz ripple with 1 ns edges ran for over 35 CPU minutes at the carrier's truncation tolerance. The ripple bench carries no carrier, so it uses ngspice's own tolerance (trtol of 7).
+
 Trim searches lost their vectors
    Vectors made with ``let`` after an ``op`` or ``tran`` live in that analysis's plot and vanish from view at the next one. The searches create their vectors in the const plot and carry results out of each transient through control variables.
 
@@ -86,3 +95,18 @@ The shared library came out as a hidden file
 
 A model library that fails to load is only a message
    ngspice runs on with the outputs held low. ``make cosim-check`` and the receiver bench search the log for it.
+
+False start made no DATA edge
+   The receiver bench sends a 1 us burst 20 us after power-down release. The threshold DAC's reference, filtered at 3.8 Mohm and 1 pF behind a 0.6 pF node, reaches its final current only about 25 us after release, so the burst does not cross the rising threshold. Before the threshold is up, DATA pulses once (4 to 10 us after release) and starts a frame that the correlator aborts, which covers finding R1 in the same run. The burst is still to be moved after the threshold has settled, or the DAC's filter shortened.
+
+Records
+-------
+
+Operating points at ss_cold (finding R2)
+   ``make op-table`` (``signoff sim signoff/abbwake.toml op_table --corner ss_cold``) writes the ladder of afe and comparator at ss, 1.08 V, 0 C, code 0 and no RF; doc/op_ss_cold.txt is its output. Tail drain-source voltages: 0.50 V (first stage), 0.63 V (second stage), 0.35 V (comparator); at the code with the lowest detector common mode the first stage keeps 0.44 V. Every tail keeps more than 100 mV.
+
+Integration step of the carrier (finding R3)
+   ``make rf-step`` runs bias, afe, comparator and the match at tt with -44 dBm from 0.5 us. With trapezoidal integration, reltol 1e-4 and trtol 1, the mean step on the carrier is 33.9 ps and RFIN is 35.5 mV peak (19.0 dB above the source's open-circuit voltage). At trtol 0.125 the step halves to 16.7 ps and RFIN moves by 0.07 dB. The small-signal AC gain at 750 MHz differs from the transient by 0.14 dB. Both are within 0.2 dB, so every deck that carries the carrier uses trap at trtol 1.
+
+Cost of the receiver deck (finding R4)
+   The receiver deck holds 126 MOS devices (bias 8, afe 22, comparator with DAC 33, relaxosc 54, two kit buffers 8), 11 poly resistors and 24 MIM capacitors, with the correlator in Verilator. One carrier microsecond costs about 29,000 steps at about 3.5 Newton iterations each. A receiver run at tt took 39 CPU minutes alone and 50 to 57 minutes with seven others beside it on 8 cores; a false-wake run at -30 dBm took 25 minutes at tt and over 40 at ss_cold. The whole sign-off therefore takes about 90 minutes on 8 cores, against the plan's 45 and the specification's aim of 30. The oscillator's 54 devices, a third of the deck, are the first place to save.

@@ -16,7 +16,7 @@ The plan was reviewed before design by reading and calculation, against the spec
      - A settling glitch after power-down release starts a frame, the first mismatch asserts STOP, and nothing but PD clears it, so the frame at 50 us is never checked.
      - high
      - The oscillator sends START on a rising DATA edge while idle; START clears the correlator's index, count and STOP, and the run latch is set-dominant while START lasts.
-     - Logic bench case ``aborted_then_valid``; the receiver bench's false start 20 us after release.
+     - Logic bench case ``aborted_then_valid``; in the receiver bench, the DATA pulse while the threshold settles after release starts a frame that is aborted at its fourth bit, and the frame at 50 us still wakes the part. The bench's own 1 us false start 20 us after release makes no DATA edge yet, because the threshold is still rising then.
    * - R2
      - Cascaded NMOS pairs with moderately inverted PMOS diode loads leave the second tail below 0 V at ss, 1.08 V, 0 C.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design by reading and calculation, against the spec
      - With TOL of 1 or more, a DATA glitch shorter than half a bit before a valid frame is sampled as 0 but does not stop the check, so the frame's bits are compared with the wrong signature bits and WAKE never comes.
      - high
      - STOP is asserted whenever the first sample of a frame is 0, whatever TOL is.
-     - Logic bench case ``glitch_before_frame`` (TOL = 1, signature 10110100).
+     - Logic bench cases ``glitch_tol1`` and ``glitch_tol7`` (signature 10110100).
    * - S2
      - The ripple bench reported only WAKE, so supply ripple that made DATA chatter, or a single DATA pulse that only a larger TOL would turn into a wake, passed unseen.
      - medium
@@ -61,4 +61,4 @@ The plan was reviewed before design by reading and calculation, against the spec
      - The order of the signature pins was not defined, so a user could tie SIG in the reverse of the RTL's order and never wake.
      - high
      - SIG[0] is compared with the first received bit in both modes; the benches use the signature 10010010, which is not a palindrome.
-     - Logic bench case ``reversed_signature``; the port table in the README.
+     - Logic bench cases ``valid_8`` (SIG[7:0] = 8'b01001001), ``reversed_8`` and ``reversed_40``; the port table in the README.

@@ -18,15 +18,40 @@ The always-on path is a subthreshold NMOS square-law envelope detector with a ma
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic with hand-estimated wire loads (no layout is drawn yet), from the run of `signoff run signoff/abbwake.toml` on 2026-12-20 unless the row names a `signoff sim` run. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds.
+
+| Row | Limit | Result (schematic) | Status |
+|---|---|---|---|
+| wake_typical | wake at -44 dBm, tt | woke, 87.9 us after PD release | met |
+| wake_every_corner | wake at every corner, 2 samples each | WAKE_EVERY | WAKE_EVERY_STATUS |
+| wake_latency | 100 us or less | WAKE_LATENCY | WAKE_EVERY_STATUS |
+| powerdown_current | 100 nA or less | PD_CURRENT | WAKE_EVERY_STATUS |
+| always_on_current | 6 uA or less, tt | 3.24 uA | met |
+| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | FALSE_WAKE | FALSE_WAKE_STATUS |
+| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | RIPPLE | RIPPLE_STATUS |
+| baseband_psrr | 40 dB or more, 1 kHz to 1 MHz, 5 samples | 40.5 dB worst (ff_hot sample 4) | met |
+| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % worst (ff_hot, 70 C, 1.08 V) | met |
+| oscillator_start | 0.25 to 0.75 UI | 0.52 to 0.53 UI | met |
+| frequency_trim_step | 4 % or less | 2.80 % worst | met |
+| frequency_trim_down | 30 % or more | 31.0 % worst | met |
+| frequency_trim_up | 30 % or more | 85.9 % worst | met |
+| offset_sigma (stretch) | none | 118 mV at the comparator input, 30 samples at tt (8.6 mV at the detector) | printed |
+| threshold_reach (stretch) | none | 760 mV at the comparator input, worst corner (ff_hot), from `signoff sim signoff/abbwake.toml offset --samples 0` at each corner | printed |
+| threshold_trim_sigmas (goal) | 4 or more | 6.4 (reach over sigma, from the two rows above) | met |
+| logic_bench | no failure | 0 of 33 cases, Icarus and Verilator | met |
+| logic_reset | no unknown output | 0 | met |
+| model_agreement and stretch model rows | 1.5 dB | the model is not built | open |
+| flow rows | routed, no negative slack, 5 % derate | the flow script is not written | open |
+
+The receiver at tt trims THR to code 0 and FTRIM to code 31, and the threshold then sits at 0.43 of the '1' level (64 mV at the detector output). Open rows and unbuilt parts are listed in `signoff/pending`.
 
 ## Set-up and use
 
 The machine needs ngspice 45, Verilator 5, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the PATH. `signoff` judges the design against the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not yet met are listed in `signoff/pending`.
 
 ```
-make receiver          # builds the correlator model and runs the receiver bench at typical
-make test              # the project's own tests (pytest)
+make receiver          # installs the Python packages, builds the correlator model, runs the receiver bench at tt
+make test              # installs the Python packages and runs the project's own tests (pytest)
 ```
 
 `make signoff` runs every check of `signoff/abbwake.toml`, as CI does in `.ci/run`. Python packages are listed in `requirements.txt`.
