@@ -67,7 +67,7 @@ Simulation
 ----------
 
 Trim operating points failed to converge in some mismatch samples
-   In the full receiver deck, the operating points of the threshold search aborted at tt sample 2 and at both ss_cold samples (gmin and source stepping failed on the idle oscillator's floating comparator nodes), and the search read garbage. A nodeset on the run latch did not help. The receiver benches now add ``rshunt=1e12``, a picoampere to VSS per volt at every node, a thousandth of the DAC unit, and the operating points converge by dynamic gmin stepping. The bench still fails when ngspice reports an aborted analysis.
+   In the full receiver deck, the operating points of the threshold search aborted at tt sample 2 and at both ss_cold samples (gmin and source stepping failed on the idle oscillator's floating comparator nodes), and the search read garbage. A nodeset on the run latch did not help. The receiver benches now add ``rshunt=1e12``, a picoampere to VSS per volt at every node, a thousandth of the DAC unit, and at tt sample 2 the operating points then converge by dynamic gmin stepping. At ss_cold the false-wake and ripple decks still abort one operating point, and the receiver decks fall back to ngspice's transient operating point several times; the bench fails whenever ngspice reports an aborted analysis, so those two rows stay open. The lasting fix is a trim search that reads the comparator input after a short transient from power-down release, as a tester would, instead of from operating points.
 
 Trim benches refused at ss_cold and ff_hot
    The offset and frequency_trim benches ran only at 1.2 V and 27 C, where the parts are trimmed, and the sign-off tool refuses a deck that runs at one temperature other than its corner's. Both benches now also run at the corner's own supply and temperature and report the worse figure: the smaller reach, the larger step.

@@ -18,17 +18,17 @@ The always-on path is a subthreshold NMOS square-law envelope detector with a ma
 
 ## Results
 
-Every figure is from the schematic with hand-estimated wire loads (no layout is drawn yet), from the run of `signoff run signoff/abbwake.toml` on 2026-12-20 unless the row names a `signoff sim` run. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds.
+Every figure is from the schematic with hand-estimated wire loads (no layout is drawn yet), from the run of `signoff run signoff/abbwake.toml` on 2026-12-20 and from `signoff sim` reruns of the receiver, false-wake and ripple benches at tt and ss_cold after the convergence aid of the design notes was added. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds.
 
 | Row | Limit | Result (schematic) | Status |
 |---|---|---|---|
 | wake_typical | wake at -44 dBm, tt | woke, 87.9 us after PD release | met |
-| wake_every_corner | wake at every corner, 2 samples each | WAKE_EVERY | WAKE_EVERY_STATUS |
-| wake_latency | 100 us or less | WAKE_LATENCY | WAKE_EVERY_STATUS |
-| powerdown_current | 100 nA or less | PD_CURRENT | WAKE_EVERY_STATUS |
+| wake_every_corner | wake at every corner, 2 samples each | woke in 5 of 6 samples (tt 1 and 2, ss_cold 1, ff_hot 1 and 2); at ss_cold sample 2 the threshold search failed and gave no figure | open |
+| wake_latency | 100 us or less | 87.9 to 88.1 us in the five samples that ran | open |
+| powerdown_current | 100 nA or less | 0.35 nA (ss_cold) to 72 nA (ff_hot sample 2) in the five samples that ran | open |
 | always_on_current | 6 uA or less, tt | 3.24 uA | met |
-| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | FALSE_WAKE | FALSE_WAKE_STATUS |
-| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | RIPPLE | RIPPLE_STATUS |
+| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt and ff_hot; at ss_cold the threshold search aborted and gave no figure | open |
+| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt (`signoff sim signoff/abbwake.toml ripple --corner tt`); at ss_cold the threshold search aborted | open |
 | baseband_psrr | 40 dB or more, 1 kHz to 1 MHz, 5 samples | 40.5 dB worst (ff_hot sample 4) | met |
 | oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % worst (ff_hot, 70 C, 1.08 V) | met |
 | oscillator_start | 0.25 to 0.75 UI | 0.52 to 0.53 UI | met |
