@@ -109,4 +109,4 @@ Integration step of the carrier (finding R3)
    ``make rf-step`` runs bias, afe, comparator and the match at tt with -44 dBm from 0.5 us. With trapezoidal integration, reltol 1e-4 and trtol 1, the mean step on the carrier is 33.9 ps and RFIN is 35.5 mV peak (19.0 dB above the source's open-circuit voltage). At trtol 0.125 the step halves to 16.7 ps and RFIN moves by 0.07 dB. The small-signal AC gain at 750 MHz differs from the transient by 0.14 dB. Both are within 0.2 dB, so every deck that carries the carrier uses trap at trtol 1.
 
 Cost of the receiver deck (finding R4)
-   The receiver deck holds 126 MOS devices (bias 8, afe 22, comparator with DAC 33, relaxosc 54, two kit buffers 8), 11 poly resistors and 24 MIM capacitors, with the correlator in Verilator. One carrier microsecond costs about 29,000 steps at about 3.5 Newton iterations each. A receiver run at tt took 39 CPU minutes alone and 50 to 57 minutes with seven others beside it on 8 cores; a false-wake run at -30 dBm took 25 minutes at tt and over 40 at ss_cold. The whole sign-off therefore takes about 90 minutes on 8 cores, against the plan's 45 and the specification's aim of 30. The oscillator's 54 devices, a third of the deck, are the first place to save.
+   The receiver deck holds 126 MOS devices (bias 8, afe 22, comparator with DAC 33, relaxosc 54, two kit buffers 8), 11 poly resistors and 24 MIM capacitors, with the correlator in Verilator. One carrier microsecond costs about 29,000 steps at about 3.5 Newton iterations each. A receiver run at tt took 39 CPU minutes alone and 50 to 57 minutes with seven others beside it on 8 cores; a false-wake run at -30 dBm took 25 minutes at tt and over 40 at ss_cold. A ripple run took about 45 CPU minutes. The sign-off run here spent 88 minutes on the specification table with its ripple runs stopped early, so a whole run is estimated at 95 to 105 minutes on 8 cores, against the plan's 45 and the specification's aim of 30. The oscillator's 54 devices, a third of the deck, are the first place to save.
