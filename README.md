@@ -9,7 +9,7 @@ abbwake is a wake-up receiver hard macro for IHP SG13G2. It watches a 750 MHz on
          +-----------+        +--------+   |      threshold current (THR[6:0])           |          v           v
                                            +---------------------------------------------+    +----------+ START +------------+
  IREF --> bias (feeds every block; PD turns it off)                                            | relaxosc |------>| correlator |--> WAKE
- PD ----> bias, comparator, relaxosc, correlator                                        STOP ->| FTRIM    |  CLK  | SIG LEN40  |
+ PD ----> bias, afe, comparator, relaxosc, correlator                                   STOP ->| FTRIM    |  CLK  | SIG LEN40  |
                                                                                                +----------+------>| TOL PD     |
                                                                                                                   +------------+
 ```
