@@ -28,7 +28,7 @@ Every figure is from the schematic with hand-estimated wire loads (no layout is 
 | powerdown_current | 100 nA or less | 0.35 nA (ss_cold) to 72 nA (ff_hot sample 2) in the five samples that ran | open |
 | always_on_current | 6 uA or less, tt | 3.24 uA | met |
 | no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt and ff_hot; at ss_cold the threshold search aborted and gave no figure | open |
-| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt (`signoff sim signoff/abbwake.toml ripple --corner tt`); at ss_cold the threshold search aborted | open |
+| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt and ff_hot (`signoff sim signoff/abbwake.toml ripple --corner tt`, and `--corner ff_hot`); at ss_cold the threshold search aborted | open |
 | baseband_psrr | 40 dB or more, 1 kHz to 1 MHz, 5 samples | 40.5 dB worst (ff_hot sample 4) | met |
 | oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % worst (ff_hot, 70 C, 1.08 V) | met |
 | oscillator_start | 0.25 to 0.75 UI | 0.52 to 0.53 UI | met |
