@@ -258,23 +258,17 @@ module correlator_tb;
         send(WORD_GLITCH ^ 8'b0000_0010, 8);
         end_case(1'b1);
 
-        begin_case("glitch_tol1", on_air(WORD_GLITCH, 8), 1'b0, 3'd1);
-        DATA = 1'b1;
-        #2000;
-        DATA = 1'b0;
-        #(2 * BIT_NS - 2000);
-        expect_outputs(1'b1, 1'b0, "after the glitch");
-        send(WORD_GLITCH, 8);
-        end_case(1'b1);
-
-        begin_case("glitch_tol7", on_air(WORD_GLITCH, 8), 1'b0, 3'd7);
-        DATA = 1'b1;
-        #2000;
-        DATA = 1'b0;
-        #(2 * BIT_NS - 2000);
-        expect_outputs(1'b1, 1'b0, "after the glitch");
-        send(WORD_GLITCH, 8);
-        end_case(1'b1);
+        // the lowest and highest tolerance
+        for (int tolerance = 1; tolerance <= 7; tolerance += 6) begin
+            begin_case($sformatf("glitch_tol%0d", tolerance), on_air(WORD_GLITCH, 8), 1'b0, 3'(tolerance));
+            DATA = 1'b1;
+            #2000;
+            DATA = 1'b0;
+            #(2 * BIT_NS - 2000);
+            expect_outputs(1'b1, 1'b0, "after the glitch");
+            send(WORD_GLITCH, 8);
+            end_case(1'b1);
+        end
 
         // power-down inside a frame
         // the clock restarts on the rising edge of bit 7 and the rest of the

@@ -25,7 +25,7 @@ Power-down current of 460 nA at ff_hot
    The 16/2 low-Vt detector pair leaked 411 nA with its gates at VSS. A thick-oxide PMOS header, driven by PD, now feeds both detector loads, and envdet and afe take PD as a port. The header is shared by both loads, so its small drop is common mode.
 
 RF match not realisable with 344 fF at RFIN
-   A 254 fF tuning capacitor on chip brought RFIN to 344 fF in parallel with 493 kohm. With an inductor Q of 30, the input resistance of the match is then about 21 ohm at resonance, and S11 cannot reach -10 dB. The tuning capacitor was removed. The core presents 84 fF in parallel with 570 kohm at 750 MHz, and the off-chip match is 157.8 nH in series with a 200 fF shunt capacitor: 19.3 dB from the source's open-circuit voltage to RFIN and S11 of -12.5 dB by calculation, within 0.9 dB over a 15 % change of the core's capacitance. The '1' level rose with the higher RFIN swing, so the DAC's fixed current was raised from 16 to 28 units to keep the design threshold near 0.42 of the '1' level.
+   A 254 fF tuning capacitor on chip brought RFIN to 344 fF in parallel with 493 kohm. With an inductor Q of 30, the input resistance of the match is then about 21 ohm at resonance, and S11 cannot reach -10 dB. The tuning capacitor was removed. The core presents 84 fF in parallel with 570 kohm at 750 MHz (an AC run of bias and afe made by hand at tt), and the off-chip match is 157.8 nH in series with a 200 fF shunt capacitor: 19.3 dB from the source's open-circuit voltage to RFIN and S11 of -12.5 dB by a calculation on those values, within 0.9 dB over a 15 % change of the core's capacitance. The '1' level rose with the higher RFIN swing, so the DAC's fixed current was raised from 16 to 28 units to keep the design threshold near 0.42 of the '1' level.
 
 Threshold DAC
 -------------
