@@ -1,6 +1,7 @@
-abbwake frequency trim: every FTRIM code at 1.2 V and 27 C, and at the corner's own supply and temperature
+abbwake frequency trim: the FTRIM carries at 1.2 V and 27 C, and at the corner's own supply and temperature
 * gear with steps of 2 ns at most, because a longer step into a trip stalls the solver
-.options method=gear
+* a picoampere per volt at every node carries the solver through the trip where it stalled at iref
+.options method=gear rshunt=1e12
 .param code=32
 .param b0='code-2*floor(code/2)'
 .param b1='floor(code/2)-2*floor(code/4)'
@@ -89,12 +90,13 @@ while $pass le 2
   set period32 = $&period
   set f32 = $&frequency
 
-  * every code, each from one ramp period after the first
-  set code = 0
+  * each bit makes its largest relative step where it first turns on, at the smallest capacitance,
+  * so only the codes either side of each carry are run, and the ends for the reach
+  set previouscode = -2
   set previous = 0
   set lowest = 1e12
   set highest = 0
-  while $code lt 64
+  foreach code 0 1 2 3 4 7 8 15 16 31 32 63
     if $code eq 32
       set frequency = $f32
     else
@@ -108,7 +110,8 @@ while $pass le 2
       let frequency = 0.5 / (fall1 - rise1)
       set frequency = $&frequency
     end
-    if $code gt 0
+    let adjacent = $previouscode + 1
+    if $code eq $&adjacent
       let step = 100 * abs($previous - $frequency) / $previous
       if step gt $stepmax
         set stepmax = $&step
@@ -121,9 +124,8 @@ while $pass le 2
       set highest = $frequency
     end
     echo "code $code frequency $frequency at $vrun V and $trun C"
+    set previouscode = $code
     set previous = $frequency
-    let next = $code + 1
-    set code = $&next
   end
   let down = 100 * (1 - $lowest / $f32)
   let up = 100 * ($highest / $f32 - 1)

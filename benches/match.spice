@@ -1,6 +1,6 @@
-* off-chip L-match, tuned at tt with the core's own input capacitance
-* 84 fF || 570 kohm at RFIN gives 19.3 dB to RFIN and S11 of -12.5 dB
-.param match_l=157.8n match_c=200f
+* off-chip L-match, tuned at tt with the extracted core's own input admittance
+* 102.7 fF || 554 kohm at RFIN (rfin bench, extracted afe) resonates with 157.8 nH and 181 fF
+.param match_l=157.8n match_c=181f
 .subckt lmatch SOURCE RFIN
 * series inductor, Q = 30 at 750 MHz
 lseries SOURCE inner {match_l}

@@ -1,5 +1,4 @@
 abbwake offset: offset before trim and threshold reach, referred to the comparator input
-.include $ROOT/cells/afe.spice
 .param thr_code=0 vtrim=1.2
 .func bit(c, k) {floor((c + 128) / pow(2, k)) - 2 * floor((c + 128) / pow(2, k + 1))}
 
@@ -24,8 +23,8 @@ xbias vdd 0 iref pd pdb nb pb bias
 rantenna antenna 0 50
 lmatch antenna rfin 158n
 
-xafe vdd 0 rfin nb pd detp detn outp outn afe
-xcomparator vdd 0 outp outn detp detn nb pb pd thr0 thr1 thr2 thr3 thr4 thr5 thr6 data comparator
+xafe vdd 0 rfin nb pd thr0 thr1 thr2 thr3 thr4 thr5 thr6 detp detn outp outn afe
+xcomparator vdd 0 outp outn nb pd data comparator
 cdata data 0 10f
 
 * threshold pins
@@ -64,12 +63,15 @@ set thr_detn = detn
 * zero crossing with no RF, and the chain's gain there
 .include $ROOT/benches/trim_threshold.inc
 
-* detector outputs at code 0 and at both ends
+* detector outputs where the dac is balanced and at both ends
+* the search cancels offsets from the balanced code to either end, so the reach is measured from there
 setplot const
 let det_zero = 0
 let det_top = 0
 let det_bottom = 0
-alterparam thr_code=0
+let balanced_code = -thr_design
+set balanced_code = $&balanced_code
+alterparam thr_code=$balanced_code
 reset
 option temp=$thr_temp
 op
@@ -86,7 +88,7 @@ op
 let det_bottom = v(detp) - v(detn)
 
 * offset: shift of the comparator input at code 0 from the design, through the gain at the crossing
-* reach: the smaller swing of the threshold from code 0 to either end, referred the same way
+* reach: the smaller swing of the threshold from the balanced code to either end, referred the same way
 let offset_det_mv = (thr_zero + thr_design) * thr_step_mv
 let reach_det_mv = 1000 * min(det_zero - det_top, det_bottom - det_zero)
 
@@ -96,7 +98,7 @@ if corner_differs
   set offset_trim = $&offset_det_mv
   set reach_trim = $&reach_det_mv
   alterparam vtrim=$vcorner
-  alterparam thr_code=0
+  alterparam thr_code=$balanced_code
   reset
   option temp=$tcorner
   op

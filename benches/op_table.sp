@@ -1,5 +1,4 @@
 abbwake op_table: operating points of afe and comparator, no RF, code 0 and the lowest detector common mode
-.include $ROOT/cells/afe.spice
 .param thr_code=0
 .func bit(c, k) {floor((c + 128) / pow(2, k)) - 2 * floor((c + 128) / pow(2, k + 1))}
 
@@ -18,8 +17,8 @@ xbias vdd 0 iref pd pdb nb pb bias
 rantenna antenna 0 50
 lmatch antenna rfin 250n
 
-xafe vdd 0 rfin nb pd detp detn outp outn afe
-xcomparator vdd 0 outp outn detp detn nb pb pd thr0 thr1 thr2 thr3 thr4 thr5 thr6 data comparator
+xafe vdd 0 rfin nb pd thr0 thr1 thr2 thr3 thr4 thr5 thr6 detp detn outp outn afe
+xcomparator vdd 0 outp outn nb pd data comparator
 cdata data 0 10f
 
 * threshold pins
@@ -63,13 +62,13 @@ let comparator_x = v(xcomparator.x)
 let comparator_y = v(xcomparator.y)
 let comparator_gain_out = v(xcomparator.n2)
 let data_v = v(data)
-let dac_gate = v(xcomparator.dgf)
+let dac_gate = v(xafe.dgf)
 let current_ua = -1e6 * i(vsupply)
 print supply bias_nb bias_pb filtered_nb bleed_bias detector_gate detector_mirror
 print detp_v detn_v stage1_tail_vds midp_v midn_v stage2_tail_vds outp_v outn_v
 print comparator_tail_vds comparator_x comparator_y comparator_gain_out data_v dac_gate current_ua
 
-* code -1 sinks 144 units, the largest detector common-mode drop
+* code -1 sinks 141 units, the largest detector common-mode drop
 alterparam thr_code=-1
 reset
 op

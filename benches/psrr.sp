@@ -1,5 +1,4 @@
 abbwake psrr: baseband signal gain over supply gain, 1 kHz to 1 MHz
-.include $ROOT/cells/afe.spice
 .param thr_code=0
 .func bit(c, k) {floor((c + 128) / pow(2, k)) - 2 * floor((c + 128) / pow(2, k + 1))}
 
@@ -19,8 +18,8 @@ xbias vdd 0 iref pd pdb nb pb bias
 rantenna antenna 0 50
 lmatch antenna rfin 250n
 
-xafe vdd 0 rfin nb pd detp detn outp outn afe
-xcomparator vdd 0 outp outn detp detn nb pb pd thr0 thr1 thr2 thr3 thr4 thr5 thr6 data comparator
+xafe vdd 0 rfin nb pd thr0 thr1 thr2 thr3 thr4 thr5 thr6 detp detn outp outn afe
+xcomparator vdd 0 outp outn nb pd data comparator
 cdata data 0 10f
 
 * threshold pins at logic levels that follow the supply

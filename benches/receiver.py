@@ -2,12 +2,12 @@ import argparse
 import os
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from waveform import MeasurementError, crossings, level_at, mean, open_circuit_peak, read_table
+from waveform import MeasurementError, crossings, mean, open_circuit_peak, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 BIT = 5e-6
@@ -15,12 +15,28 @@ CARRIER = 750e6
 RELEASE = 2e-6
 SIGNATURE = "10010010"
 EDGE = 10e-9
-# with the header's reltol of 1e-4, trap at this truncation tolerance takes about 34 ps steps on the carrier
-RF_TRTOL = 1
-# no carrier, so ngspice's own truncation tolerance serves
-BASEBAND_TRTOL = 7
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
-FTRIM_RATIO = 36.0
+
+# ngspice forces trtol to 1 in a deck with XSPICE devices; xtrtol sets it instead.
+# the carrier's setting is the largest that passes the rf_step check in this deck
+RF_XTRTOL = 2
+# no carrier in the ripple run, so only the ripple's own edges need resolving
+BASEBAND_XTRTOL = 7
+
+# trim timing: bias and the threshold reference settle, then DATA is forced high by the lowest
+# threshold so the clock runs two bits, then the threshold code climbs (and falls back) in steps
+SETTLE = 30e-6
+FREE_RUN = 9e-6
+DWELL = 1.5e-6
+STEPS = 33
+COARSE_STRIDE = 4
+FINE_BELOW = 10
+FINE_TURN = 14
+DESIGN_CODES = 14
+RELTOL = 1e-4
+HALF_STEP_RELTOL = RELTOL / 8
+EDGE_SIGNALS = ("v(data)", "v(xdut.start)", "v(clk)", "v(xdut.stop)", "v(wake)")
+FTRIM_UNITS = 36.0
 
 
 @dataclass
@@ -32,7 +48,7 @@ class Scenario:
     tolerance: int = 0
     ripple: float = 0.0
     frame_start: float = 0.0
-    notes: list = field(default_factory=list)
+    false_start: float = 0.0
 
 
 def bursts_of(bits, start):
@@ -51,14 +67,17 @@ def bursts_of(bits, start):
 def scenario(name):
     if name == "receiver":
         frame = RELEASE + 50e-6
-        bursts = [(RELEASE + 20e-6, RELEASE + 21e-6)] + bursts_of(SIGNATURE, frame)
-        return Scenario(name, -44.0, bursts, RELEASE + 100e-6, frame_start=frame)
+        false_start = RELEASE + 35e-6
+        bursts = [(false_start, false_start + 1e-6)] + bursts_of(SIGNATURE, frame)
+        return Scenario(name, -44.0, bursts, RELEASE + 100e-6, frame_start=frame, false_start=false_start)
     if name == "false_wake":
         frame = RELEASE + 40e-6
         # bits 4 and 7 flipped, so the first mismatch comes early and no later edge restarts a frame
         return Scenario(name, -30.0, bursts_of("10000000", frame), frame + 30e-6, frame_start=frame)
     if name == "ripple":
         return Scenario(name, -44.0, [], RELEASE + 60e-6, ripple=30e-3)
+    if name == "rf_step":
+        return Scenario(name, -44.0, [(0.5e-6, 2e-6)], 1.5e-6)
     raise MeasurementError(f"unknown scenario {name}")
 
 
@@ -74,10 +93,31 @@ def signature_bits(bits, width=40):
     return [int(bit) for bit in bits] + [0] * (width - len(bits))
 
 
+def code_changes():
+    """Times at which the threshold pins change, with the code expression that starts there."""
+    low = RELEASE + SETTLE
+    sweep = low + FREE_RUN
+    return [(low, "thr_low")] + [(sweep + index * DWELL, f"thr_step({index})") for index in range(STEPS)]
+
+
+def threshold_wave(bit):
+    points = [f"0 {{vsup * thr_bit(thr_hold, {bit})}}"]
+    previous = "thr_hold"
+    for moment, code in code_changes():
+        points.append(f"{moment:.9g} {{vsup * thr_bit({previous}, {bit})}}")
+        points.append(f"{moment + EDGE:.9g} {{vsup * thr_bit({code}, {bit})}}")
+        previous = code
+    return "pwl(" + " ".join(points) + ")"
+
+
 def static_pins(sig):
-    lines = [".func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}"]
+    lines = [
+        ".func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}",
+        ".func thr_bit(code, k) {bit(code < 0 ? code + 128 : code, k)}",
+        ".func thr_step(i) {min(63, max(-64, thr_start + thr_stride * (i <= thr_turn ? i : 2 * thr_turn - i)))}",
+    ]
     for index in range(7):
-        lines.append(f"vthr{index} thr{index}_drive 0 {{vsup * bit(thr_code < 0 ? thr_code + 128 : thr_code, {index})}}")
+        lines.append(f"vthr{index} thr{index}_drive 0 {threshold_wave(index)}")
         lines.append(f"rthr{index} thr{index}_drive thr{index} 10k")
     for index in range(6):
         lines.append(f"vftrim{index} ftrim{index}_drive 0 {{vsup * bit(ftrim_code, {index})}}")
@@ -98,22 +138,39 @@ def pin_list():
         " ".join(f"sig{i}" for i in range(40)) + "\n+ len40 tol0 tol1 tol2 wake data clk"
 
 
-def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator):
+def after_reset(temp, half_step):
+    """Lines that a reset undoes: the temperature, and the tighter tolerance of a half-step run."""
+    lines = [f"option temp={temp:g}"]
+    if half_step:
+        # trap's step goes as the cube root of the error tolerance, so an eighth of reltol halves it
+        lines.append(f"option reltol={HALF_STEP_RELTOL:g}")
+    return lines
+
+
+def static_code(code):
+    return [f"alterparam thr_{name}={code}" for name in ("hold", "low", "start")] + ["alterparam thr_stride=0"]
+
+
+def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator, half_step=False):
     amplitude = open_circuit_peak(case.power_dbm)
-    saved = "v(wake) v(data) v(clk) v(xdut.detp) v(xdut.detn) v(xdut.bbp) v(xdut.bbn) v(xdut.start) v(xdut.stop) i(vmeter)"
+    supply = ["vsupply supply 0 {vsup}"]
+    if case.ripple:
+        # the ripple source's delay holds it off through the trims, so it sets no breakpoints there
+        supply += ["vripple rail supply pulse({-ripple / 2} {ripple / 2} {ripple_delay} 1n 1n 49n 100n)"]
+    else:
+        supply += ["vripple rail supply 0"]
     lines = [
         f"* abbwake {case.name} bench",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/cells/afe.spice"',
         f'.include "{correlator}"',
         f'.include "{ROOT}/cells/abbwake.spice"',
         f'.include "{ROOT}/benches/match.spice"',
-        f".param vsup={corner_vdd} thr_code=0 ftrim_code=32 tol_code={case.tolerance} ripple=0 pd_high={corner_vdd} pd_until={RELEASE} rf_on=1",
+        f".param vsup={corner_vdd} ftrim_code=32 tol_code={case.tolerance} rf_on=1 pd_high=1 pd_until={RELEASE}",
+        ".param thr_hold=0 thr_low=0 thr_start=0 thr_stride=0 thr_turn=0 ripple=0 ripple_delay=1",
         "",
-        "* supply with its source resistance, ripple in series",
-        "vsupply supply 0 {vsup}",
-        "vripple rail supply pulse({-ripple / 2} {ripple / 2} 0 1n 1n 49n 100n)",
+        "* supply with its source resistance",
+        *supply,
         "rsupply rail rail_out 1",
         "vmeter rail_out vdd 0",
         "",
@@ -123,12 +180,13 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator):
         "cref rail iref 1p",
         "",
         "* power-down pin",
-        "vpd pd_drive 0 pwl(0 {pd_high} {pd_until} {pd_high} {pd_until + 1n} 0)",
+        "vpd pd_drive 0 pwl(0 {pd_high * vsup} {pd_until} {pd_high * vsup} {pd_until + 1n} 0)",
         "rpd pd_drive pd 10k",
         "",
         "* antenna and match",
         f"venvelope envelope 0 pwl({envelope(case.bursts)})",
-        f"brf antenna 0 v={{rf_on * {amplitude:.6g}}} * sin({2 * np.pi * CARRIER:.10g} * time) * v(envelope)",
+        f"brf antenna carrier v={{rf_on * {amplitude:.6g}}} * sin({2 * np.pi * CARRIER:.10g} * time) * v(envelope)",
+        f"vac carrier 0 dc 0 ac {amplitude:.6g}",
         "rantenna antenna source 50",
         "xmatch source rfin lmatch",
         "",
@@ -136,116 +194,215 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator):
         "",
         f"xdut vdd 0 rfin iref pd {pin_list()} abbwake",
         "cwake wake 0 10f",
-        f".options method=trap trtol={RF_TRTOL if case.bursts else BASEBAND_TRTOL}",
-        # a picoampere to VSS at every node lets the trim's operating points converge where the idle
-        # oscillator leaves nodes floating; it is a thousandth of the threshold DAC's unit
-        ".options rshunt=1e12",
+        "* a picoampere per volt at every node carries the solver through the oscillator's trip, where trap stalled",
+        ".options method=trap rshunt=1e12",
         "",
         ".control",
         "set num_threads=1",
+        f"set xtrtol={BASEBAND_XTRTOL if case.ripple else RF_XTRTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
         "",
-        "* threshold trim at 1.2 V, 27 C",
+    ]
+    if case.name == "rf_step":
+        lines += rf_step_control(table)
+    else:
+        lines += trim_control(half_step) + check_control(case, corner_vdd, corner_temp, table, half_step)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def strobe_loop(first, last, condition, result):
+    """Control lines that store in result the first step from first to last whose DATA strobe meets condition."""
+    sweep = RELEASE + SETTLE + FREE_RUN
+    return [
+        f"let step = {first}",
+        f"let {result} = -1",
+        f"while step le {last}",
+        f"  let strobe_time = {sweep:.9g} + (step + 1) * {DWELL:.9g} - 50n",
+        "  meas tran strobe find v(data) at=$&strobe_time",
+        f"  if {condition}",
+        f"    let {result} = step",
+        "    break",
+        "  end",
+        "  let step = step + 1",
+        "end",
+    ]
+
+
+def clock_period(name):
+    """Control lines that measure the free-running bit period after DATA is forced high."""
+    low = RELEASE + SETTLE
+    return [
+        "let clk_first = -1",
+        "let clk_second = -1",
+        f"meas tran clk_first when v(clk)=0.6 rise=1 td={low:.9g}",
+        f"meas tran clk_second when v(clk)=0.6 rise=2 td={low:.9g}",
+        f"let {name} = clk_second - clk_first",
+        f"if clk_first le {low:.9g} or clk_second ge {low + FREE_RUN:.9g} or {name} le 0",
+        "  echo trim_failed = 2",
+        "  quit 1",
+        "end",
+    ]
+
+
+def trim_control(half_step=False):
+    """Both trims at 1.2 V and 27 C, from transients after power-down release with no RF."""
+    sweep = RELEASE + SETTLE + FREE_RUN
+    coarse_stop = sweep + STEPS * DWELL
+    fine_stop = sweep + (2 * FINE_TURN + 1) * DWELL
+    saved = "v(data) v(clk) v(xdut.detp) v(xdut.detn)"
+    return [
+        "* coarse threshold sweep, and the bit period at ftrim 32",
         f"alterparam vsup={TRIM_VDD}",
-        "alterparam pd_high=0",
         "alterparam rf_on=0",
+        "alterparam ftrim_code=32",
+        "alterparam thr_hold=63",
+        "alterparam thr_low=-64",
+        "alterparam thr_start=-64",
+        f"alterparam thr_stride={COARSE_STRIDE}",
+        f"alterparam thr_turn={STEPS}",
         "reset",
-        f"set thr_temp = {TRIM_TEMP:g}",
-        "option temp=$thr_temp",
-        f'.include "{ROOT}/benches/trim_threshold.inc"',
+        *after_reset(TRIM_TEMP, half_step),
+        f"save {saved}",
+        f"tran 20n {coarse_stop:.9g} 0 100n",
+        *clock_period("period_coarse"),
+        *strobe_loop(-1, -1, "strobe lt 0.6", "low_before"),
+        "if low_before ge 0",
+        "  echo trim_failed = 6",
+        "  quit 1",
+        "end",
+        *strobe_loop(0, STEPS - 1, "strobe lt 0.6", "coarse_fall"),
+        "if coarse_fall lt 0",
+        "  echo trim_failed = 3",
+        "  quit 1",
+        "end",
+        f"let coarse_code = min(63, -64 + {COARSE_STRIDE} * coarse_fall)",
+        f"let fine_start = max(-64, coarse_code - {FINE_BELOW})",
+        f"let ftrim_guess = floor(({FTRIM_UNITS} + 32) * 5u / period_coarse - {FTRIM_UNITS} + 0.5)",
+        "let ftrim_guess = min(63, max(0, ftrim_guess))",
+        "set coarse_fall = $&coarse_fall",
+        "set fine_start = $&fine_start",
+        "set ftrim_guess = $&ftrim_guess",
+        "set period_coarse = $&period_coarse",
         "",
-        *ftrim_search(),
+        "* fine sweep up and back, and the predicted ftrim checked by one more period",
+        "alterparam ftrim_code=$ftrim_guess",
+        "alterparam thr_start=$fine_start",
+        "alterparam thr_stride=1",
+        f"alterparam thr_turn={FINE_TURN}",
+        "reset",
+        *after_reset(TRIM_TEMP, half_step),
+        f"save {saved}",
+        f"tran 20n {fine_stop:.9g} 0 100n",
+        *clock_period("period_fine"),
+        *strobe_loop(-1, -1, "strobe lt 0.6", "high_before"),
+        "if high_before ge 0",
+        "  echo trim_failed = 4",
+        "  quit 1",
+        "end",
+        *strobe_loop(0, FINE_TURN, "strobe lt 0.6", "fine_fall"),
+        *strobe_loop(FINE_TURN + 1, 2 * FINE_TURN, "strobe gt 0.6", "fine_rise"),
+        "if fine_fall lt 1 or fine_rise lt 0",
+        "  echo trim_failed = 5",
+        "  quit 1",
+        "end",
+        f"let detector_before = {sweep:.9g} + fine_fall * {DWELL:.9g} - 50n",
+        f"let detector_after = {sweep:.9g} + (fine_fall + 1) * {DWELL:.9g} - 50n",
+        "meas tran detp_before find v(xdut.detp) at=$&detector_before",
+        "meas tran detn_before find v(xdut.detn) at=$&detector_before",
+        "meas tran detp_after find v(xdut.detp) at=$&detector_after",
+        "meas tran detn_after find v(xdut.detn) at=$&detector_after",
+        "let thr_step_mv = 1000 * ((detp_before - detn_before) - (detp_after - detn_after))",
+        "let thr_fall = $fine_start + fine_fall",
+        f"let thr_rise = $fine_start + {2 * FINE_TURN} - fine_rise",
+        "let thr_zero = (thr_fall + thr_rise) / 2",
+        f"let thr_trim = min(63, max(-64, floor(thr_zero + {DESIGN_CODES} + 0.5)))",
+        "let ftrim_error_pct = 100 * abs(period_fine - 5u) / 5u",
+        "set thr_step_mv = $&thr_step_mv",
+        "set thr_fall = $&thr_fall",
+        "set thr_rise = $&thr_rise",
+        "set thr_zero = $&thr_zero",
+        "set thr_trim = $&thr_trim",
+        "set period_fine = $&period_fine",
+        "set ftrim_error_pct = $&ftrim_error_pct",
+        "rusage totiter traniter trantime",
         "",
+    ]
+
+
+def check_control(case, corner_vdd, corner_temp, table, half_step=False):
+    saved = "v(wake) v(data) v(clk) v(xdut.detp) v(xdut.detn) v(xdut.bbp) v(xdut.bbn) v(xdut.start) v(xdut.stop) i(vmeter)"
+    return [
         "* the check at the corner",
         f"alterparam vsup={corner_vdd}",
-        f"alterparam thr_code=$&thr_trim",
-        f"alterparam ftrim_code=$&ftrim_trim",
-        f"alterparam tol_code={case.tolerance}",
-        f"alterparam pd_high={corner_vdd}",
-        f"alterparam pd_until={RELEASE}",
-        f"alterparam ripple={case.ripple}",
+        *static_code("$thr_trim"),
+        "alterparam ftrim_code=$ftrim_guess",
         "alterparam rf_on=1",
+        f"alterparam ripple={case.ripple}",
+        "alterparam ripple_delay=0",
         "reset",
-        f"option temp={corner_temp}",
+        *after_reset(corner_temp, half_step),
         f"save {saved}",
         f"tran 10n {case.stop:.9g} 0 100n",
         "linearize",
         f"wrdata {table} {saved}",
-        "echo thr_trim = $&thr_trim",
-        "echo thr_zero = $&thr_zero",
-        "echo thr_step_mv = $&thr_step_mv",
-        "echo ftrim_trim = $&ftrim_trim",
+        "echo thr_trim = $thr_trim",
+        "echo thr_zero = $thr_zero",
+        "echo thr_fall = $thr_fall",
+        "echo thr_rise = $thr_rise",
+        "echo thr_step_mv = $thr_step_mv",
+        "echo ftrim_trim = $ftrim_guess",
+        "echo ftrim_period_us = $period_fine",
+        "echo ftrim_error_pct = $ftrim_error_pct",
         "echo trims_done = 1",
-        ".endc",
-        ".end",
+        "rusage totiter traniter trantime",
     ]
-    return "\n".join(lines) + "\n"
 
 
-def ftrim_search():
-    """Oscillator trim: DATA is held high by the lowest threshold, so the clock runs free for a few bits."""
-    # vectors of a tran live in its own plot, so results cross to the const plot through variables
+def rf_step_control(table):
+    """RFIN at the carrier's setting and at half its step, and the small-signal gain at the carrier."""
+    # amplitude from the rms over whole carrier periods, which a coarse step biases less than a sampled peak
+    window = "from=1.2u to=1.496u"
     return [
-        "* frequency trim at 1.2 V, 27 C",
-        "setplot const",
-        "let ftrim_trim = 32",
-        "let ftrim_best_error = 1",
-        "let ftrim_tries = 0",
-        "let ftrim_next = 32",
-        "let ftrim_failed = 0",
-        "alterparam thr_code=-64",
-        "alterparam tol_code=7",
-        f"alterparam pd_high={TRIM_VDD}",
-        "alterparam pd_until=1u",
-        "while ftrim_tries lt 4",
-        "  alterparam ftrim_code=$&ftrim_next",
-        "  reset",
-        f"  option temp={TRIM_TEMP}",
-        "  save v(clk)",
-        "  tran 10n 30u 0 100n",
-        "  let clk_rise2 = -1",
-        "  let clk_rise3 = -1",
-        "  meas tran clk_rise2 when v(clk)=0.6 rise=2",
-        "  meas tran clk_rise3 when v(clk)=0.6 rise=3",
-        "  set ftrim_rise2 = $&clk_rise2",
-        "  set ftrim_rise3 = $&clk_rise3",
-        "  setplot const",
-        "  let ftrim_period = $ftrim_rise3 - $ftrim_rise2",
-        "  if $ftrim_rise2 le 0 or ftrim_period le 0",
-        "    let ftrim_failed = 1",
-        "    break",
-        "  end",
-        "  let ftrim_error = abs(ftrim_period - 5u) / 5u",
-        "  if ftrim_error lt ftrim_best_error",
-        "    let ftrim_best_error = ftrim_error",
-        "    let ftrim_trim = ftrim_next",
-        "  end",
-        f"  let ftrim_guess = floor(({FTRIM_RATIO} + ftrim_next) * 5u / ftrim_period - {FTRIM_RATIO} + 0.5)",
-        "  if ftrim_guess lt 0",
-        "    let ftrim_guess = 0",
-        "  end",
-        "  if ftrim_guess gt 63",
-        "    let ftrim_guess = 63",
-        "  end",
-        "  if ftrim_guess eq ftrim_next",
-        "    break",
-        "  end",
-        "  let ftrim_next = ftrim_guess",
-        "  let ftrim_tries = ftrim_tries + 1",
-        "end",
-        "if ftrim_failed eq 1",
-        "  echo ftrim_failed = 1",
-        "end",
-        "let ftrim_error_pct = 100 * ftrim_best_error",
-        "echo ftrim_error_pct = $&ftrim_error_pct",
+        "alterparam pd_high=0",
+        "reset",
+        "save v(rfin)",
+        f"tran 10n 1.5u 0 100n",
+        f"meas tran setting_rms rms v(rfin) {window}",
+        "let inside = (time ge 1.2u) and (time le 1.5u)",
+        "let setting_step = 0.3u / (mean(inside) * length(time))",
+        "set setting_rms = $&setting_rms",
+        "set setting_step = $&setting_step",
+        "* xtrtol takes whole numbers only, so the maximum step halves the step instead",
+        "let half_limit = setting_step / 2",
+        "set half_limit = $&half_limit",
+        "reset",
+        "save v(rfin)",
+        "tran 10n 1.5u 0 $half_limit",
+        f"meas tran half_rms rms v(rfin) {window}",
+        "let inside = (time ge 1.2u) and (time le 1.5u)",
+        "let half_step = 0.3u / (mean(inside) * length(time))",
+        "set half_rms = $&half_rms",
+        "set half_step = $&half_step",
+        "alterparam rf_on=0",
+        "reset",
+        "ac lin 1 750e6 750e6",
+        "let ac_peak = abs(v(rfin))",
+        "set ac_peak = $&ac_peak",
+        "echo setting_step = $setting_step",
+        "echo half_step = $half_step",
+        "echo setting_rms = $setting_rms",
+        "echo half_rms = $half_rms",
+        "echo ac_peak = $ac_peak",
+        "echo trims_done = 1",
     ]
 
 
 def figures(case, table, values, corner_vdd):
     """Figures of one scenario from the check transient and the trim results."""
-    if values.get("trims_done") != 1 or "ftrim_failed" in values:
+    if values.get("trims_done") != 1:
         raise MeasurementError("a trim search did not finish")
     time = table["time"]
     half = corner_vdd / 2
@@ -262,15 +419,16 @@ def figures(case, table, values, corner_vdd):
         if case.name == "receiver" and wake_edges:
             result["wake_time_us"] = (wake_edges[0] - RELEASE) * 1e6
     if case.name == "ripple":
-        settled = RELEASE + 30e-6
+        settled = RELEASE + SETTLE
         late = [edge for edge in data_edges if edge > settled]
         result["wake"] = int(bool(wake_edges) or bool(late))
         result["data_edges"] = len(late)
     if case.name == "receiver":
+        result["false_start_aborted"] = int(aborted_false_start(case, table, half))
         current = table["i(vmeter)"]
         result["pd_current_na"] = mean(time, current, 0.5e-6, RELEASE - 0.1e-6) * 1e9
-        # between the false start's abort and the frame, with the oscillator idle
-        quiet = (RELEASE + 30e-6, case.frame_start - 3e-6)
+        # after the false start's abort and before the frame, with the oscillator idle
+        quiet = (case.false_start + 8e-6, case.frame_start - 2e-6)
         if any(quiet[0] < edge < quiet[1] for edge in crossings(time, table["v(clk)"], half)):
             raise MeasurementError("the oscillator ran in the window of the idle current")
         result["idle_current_ua"] = mean(time, current, *quiet) * 1e6
@@ -283,8 +441,46 @@ def figures(case, table, values, corner_vdd):
         result["one_level_mv"] = (one - idle) * 1e3
         result["threshold_ratio"] = threshold / (one - idle)
     result["thr_code"] = values["thr_trim"]
+    result["thr_step_mv"] = values["thr_step_mv"]
     result["ftrim_code"] = values["ftrim_trim"]
+    result["ftrim_error_pct"] = values["ftrim_error_pct"]
     return result
+
+
+def aborted_false_start(case, table, half):
+    """True when the false start raised DATA and START, and STOP ended that frame before the valid one."""
+    time = table["time"]
+    window = (case.false_start, case.frame_start)
+    def inside(edges):
+        return [edge for edge in edges if window[0] <= edge < window[1]]
+    data = inside(crossings(time, table["v(data)"], half))
+    start = inside(crossings(time, table["v(xdut.start)"], half))
+    stop = inside(crossings(time, table["v(xdut.stop)"], half))
+    clock = inside(crossings(time, table["v(clk)"], half))
+    return bool(data) and bool(start) and bool(stop) and len(clock) == 1 and clock[0] < stop[0]
+
+
+def rf_figures(values):
+    """Step of the carrier and the RFIN amplitude against half the step and against AC."""
+    for name in ("setting_step", "half_step", "setting_rms", "half_rms", "ac_peak"):
+        if not values.get(name, 0) > 0:
+            raise MeasurementError(f"{name} is missing or not positive")
+    return {
+        "step_ps": values["setting_step"] * 1e12,
+        "half_step_ps": values["half_step"] * 1e12,
+        "rfin_peak_mv": values["setting_rms"] * np.sqrt(2) * 1e3,
+        "halving_db": 20 * np.log10(values["setting_rms"] / values["half_rms"]),
+        "ac_db": 20 * np.log10(values["setting_rms"] * np.sqrt(2) / values["ac_peak"]),
+    }
+
+
+def edge_sequence(table, half):
+    """Every edge of DATA, START, CLK, STOP and WAKE in time order, as (time, signal, rising)."""
+    edges = []
+    for name in EDGE_SIGNALS:
+        for rising in (True, False):
+            edges += [(moment, name, rising) for moment in crossings(table["time"], table[name], half, rising)]
+    return sorted(edges)
 
 
 def echoed(text):
@@ -299,9 +495,19 @@ def echoed(text):
     return values
 
 
+TRIM_FAILURES = {
+    2: "no two clock edges while DATA was held high, so the bit period could not be measured",
+    3: "DATA did not fall anywhere in the coarse threshold sweep",
+    4: "DATA was already low at the start of the fine threshold sweep",
+    5: "the fine threshold sweep found no falling and rising DATA edge",
+    6: "DATA stayed low at the lowest threshold code",
+}
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("scenario", choices=["receiver", "false_wake", "ripple"])
+    parser.add_argument("scenario", choices=["receiver", "false_wake", "ripple", "rf_step"])
+    parser.add_argument("--half-step", action="store_true", help="run at half the integration step")
     args = parser.parse_args()
     case = scenario(args.scenario)
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -312,16 +518,32 @@ def main():
     correlator.write_text((ROOT / "cells" / "correlator.spice").read_text().replace("$ROOT", str(ROOT)))
     table.unlink(missing_ok=True)
     path = folder / f"{case.name}.sp"
-    path.write_text(deck(case, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner_vdd, corner_temp, table, correlator))
+    path.write_text(deck(case, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner_vdd, corner_temp,
+                         table, correlator, args.half_step))
     log = folder / f"{case.name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "rror" in text and "simulation(s) aborted" in text:
+    try:
+        values = echoed(text)
+    except MeasurementError as error:
+        print(f"{case.name}: {error}; see {log}", file=sys.stderr)
+        return 1
+    if "trim_failed" in values:
+        print(f"{case.name}: trim failed, {TRIM_FAILURES.get(int(values['trim_failed']), 'unknown reason')}; see {log}", file=sys.stderr)
+        return 1
+    if done.returncode != 0 or "failed to load" in text or "simulation(s) aborted" in text:
         print(f"ngspice stopped with code {done.returncode}; see {log}", file=sys.stderr)
         return 1
     try:
-        result = figures(case, read_table(table), echoed(text), corner_vdd)
+        if case.name == "rf_step":
+            result = rf_figures(values)
+        else:
+            waveforms = read_table(table)
+            result = figures(case, waveforms, values, corner_vdd)
+            lines = [f"{moment:.9e} {name} {'rise' if rising else 'fall'}"
+                     for moment, name, rising in edge_sequence(waveforms, corner_vdd / 2)]
+            (folder / "edges.txt").write_text("\n".join(lines) + "\n")
     except MeasurementError as error:
         print(f"{case.name}: {error}; see {log}", file=sys.stderr)
         return 1

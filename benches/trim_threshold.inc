@@ -27,7 +27,7 @@ end
 
 * vectors live in the const plot, because each op opens a plot of its own
 setplot const
-let thr_design = 28
+let thr_design = 14
 let thr_lo = -64
 let thr_hi = 63
 let thr_mid = 0

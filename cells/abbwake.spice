@@ -6,11 +6,11 @@
 * reference and power-down
 xbias VDD VSS IREF PD PDB NB PB bias
 
-* detector and baseband
-xafe VDD VSS RFIN NB PD DETP DETN BBP BBN afe
+* detector, threshold and baseband
+xafe VDD VSS RFIN NB PD THR0 THR1 THR2 THR3 THR4 THR5 THR6 DETP DETN BBP BBN afe
 
-* data slicer and threshold
-xcomparator VDD VSS BBP BBN DETP DETN NB PB PD THR0 THR1 THR2 THR3 THR4 THR5 THR6 DATA comparator
+* data slicer
+xcomparator VDD VSS BBP BBN NB PD DATA comparator
 
 * bit clock
 xosc VDD VSS DATA STOP PD PDB NB PB FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 START CLK relaxosc

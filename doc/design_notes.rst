@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the receiver was designed, with its cause and fix. Figures are from the schematic, with estimated wire loads, unless an entry says otherwise.
+Each entry is a failure met while the receiver was designed, with its cause and fix. Figures before the afe layout existed are from the schematic with estimated wire loads; later ones say whether they come from the schematic or the extracted afe.
 
 Detector and baseband
 ---------------------
@@ -39,6 +39,18 @@ Zero code moved by 6 at ff_hot
 Threshold-to-signal ratio spread of 20 % across corners
    The DAC unit current and the detector current came through unlike mirror chains. The DAC reference is now built the same way as the detector's gate bias, and the ratio moves by 3 % or less from 0 to 70 C at every process corner.
 
+Threshold search reached only 36 codes on one side
+   Code 0 carried 28 units of design threshold, so with a seven-bit code the search could cancel offsets down to only -36 units, about 4 sigma. The unit current is doubled (about 1.7 mV a step at the detector output at tt, under a twentieth of the '1' level), the design threshold is 14 units, and 50 codes remain on the smaller side. The offset bench now measures the reach from the code at which the DAC is balanced (-14), which is the reach that the search sees.
+
+Wide low-Vt DAC units sat at 57 mV of gate voltage
+   Drawing each bit as one wide finger, so that extraction gives one device a bit instead of one a unit, put the reference diode of sg13_lv devices at 57 mV, below its own saturation, and the step grew from 1.9 to 3.2 mV with the design threshold at -0.5 codes instead of -14. The narrow 0.15 um units had hidden this with their narrow-width threshold shift. The DAC's diode, fixed source, dummy and bits are now thick-oxide devices of 1 um per unit, whose diode sits near 0.5 V, and the ratio of source to diode current is within 2 % at 0.9 V of drain.
+
+Balancing dummy cost 11 dB of supply rejection
+   With wide DAC devices, the dummy on DETN (gate and source tied to VSS) no longer matched the capacitance of the fixed source on DETP, and the nominal margin at tt fell from 48 to 37 dB. A supply decomposition (supply ripple applied to one block's rail at a time) showed the detector rail dominant above 100 kHz. The dummy is now a source like the bits, its gate on the DAC reference and its source behind a switch that is always open, and the worst margin over 15 samples rose to 45.6 dB (ss_cold sample 1, ``signoff sim signoff/abbwake.toml psrr --corner tt,ss_cold,ff_hot``).
+
+Extracted afe held 101 MOS devices
+   Extraction gives each finger its own device, and the bleed sources (m = 9), tails (m = 6) and bleed diode (m = 4) of unit 1 um fingers came out as 52 devices, which would have cost every whole-receiver run about a third more CPU. They are now fingers of 3 um: tails of two fingers, bleed sources of three, the bleed diode of four and its sink of one. Making them single wide fingers instead lost the tail-to-sink ratio to the narrow-width effect (chain gain 3.9 instead of 14). The bleed sink now carries half a tail, 0.3 uA more supply current.
+
 Oscillator
 ----------
 
@@ -67,13 +79,16 @@ Simulation
 ----------
 
 Trim operating points failed to converge in some mismatch samples
-   In the full receiver deck, the operating points of the threshold search aborted at tt sample 2 and at both ss_cold samples (gmin and source stepping failed on the idle oscillator's floating comparator nodes), and the search read garbage. A nodeset on the run latch did not help. The receiver benches now add ``rshunt=1e12``, a picoampere to VSS per volt at every node, a thousandth of the DAC unit, and at tt sample 2 the operating points then converge by dynamic gmin stepping. At ss_cold the false-wake and ripple decks still abort one operating point, and the receiver decks fall back to ngspice's transient operating point several times; the bench fails whenever ngspice reports an aborted analysis, so those two rows stay open. The lasting fix is a trim search that reads the comparator input after a short transient from power-down release, as a tester would, instead of from operating points.
+   In the full receiver deck, the operating points of the threshold search aborted at tt sample 2 and at both ss_cold samples (gmin and source stepping failed on the idle oscillator's floating comparator nodes), and the search read garbage. A shunt of a picoampere per volt at every node (``rshunt=1e12``) helped at tt but not at ss_cold. Both trims are now set as a tester sets them, from transients after power-down release with no RF, deciding on DATA and CLK alone: a coarse sweep of the threshold code in steps of 4, then a fine sweep up and back around the change, each code held 1.5 us and DATA strobed at its end. No operating point is taken anywhere in a trim, and the shunt is gone.
+
+XSPICE decks ran at a truncation tolerance of 1
+   ngspice lowers trtol to 1 in any deck that holds XSPICE devices, so the receiver decks' ``.options trtol`` had no effect. ``set xtrtol`` sets it instead, and takes whole numbers only (0.375 became 0, and the transient operating point then failed). The check of R3 is therefore made at half the step by limiting the maximum step to half the mean carrier step of the chosen setting.
 
 Trim benches refused at ss_cold and ff_hot
    The offset and frequency_trim benches ran only at 1.2 V and 27 C, where the parts are trimmed, and the sign-off tool refuses a deck that runs at one temperature other than its corner's. Both benches now also run at the corner's own supply and temperature and report the worse figure: the smaller reach, the larger step.
 
 Ripple bench far slower than planned
-   Sixty microseconds of 10 MHz ripple with 1 ns edges ran for over 35 CPU minutes at the carrier's truncation tolerance. The ripple bench carries no carrier, so it uses ngspice's own tolerance (trtol of 7).
+   Sixty microseconds of 10 MHz ripple with 1 ns edges ran for over 35 CPU minutes at the carrier's truncation tolerance, because the ``trtol`` of 7 on its options line was lowered to 1 by ngspice (see above). The ripple bench now sets ``xtrtol`` to 7, and its ripple source exists only in the ripple run and is held off by its delay through the trims; a pulse source of zero amplitude had set a breakpoint every 50 ns in every receiver run.
 
 Trim searches lost their vectors
    Vectors made with ``let`` after an ``op`` or ``tran`` live in that analysis's plot and vanish from view at the next one. The searches create their vectors in the const plot and carry results out of each transient through control variables.
@@ -83,6 +98,27 @@ A reset restores the deck's temperature
 
 Comparison operators in control statements
    ``<`` and ``>`` inside a ``let`` are read as file redirection. The control scripts use ``lt``, ``gt``, ``le``, ``ge`` and ``eq``.
+
+Layout of the afe core
+----------------------
+
+Every PCell landed mirrored at the origin
+   ``pya.DTrans(x, y)`` with whole numbers is read as rotation and mirror codes, not a shift. Placements use ``pya.DTrans(pya.DVector(x, y))``.
+
+Floating top plates on the larger capacitors
+   The kit's cmim insets its TopMetal1 plate by 0.4 to 0.55 um on larger sizes, so a tab that overlapped the plate edge by 0.54 um missed it and LVS found the top plates unconnected. Every TopMetal1 tab now reaches 2 um into the plate.
+
+Contact errors at tap corners
+   Overlapping ptap1 PCells at the ring corners and over the supply rail put contacts off grid. The vertical ring strips stop 0.3 um short of the corners, and drawn Activ, pSD and Metal1 close the gap.
+
+Detector outputs unbalanced between the bus neighbours
+   DETP had seven drain taps across the DAC's gate strap against two for DETN, and ran beside the strap while DETN ran beside the tail row: 2.1 fF more to VSS-side nets on DETN, and DETN took 1.2 fF from the tails' NBF line 7 um away. Both stage-1 input gates now have one contact above and one below the pair, VSS shields run on Metal2 2.1 um outside both tracks, and two short DETN stubs at the DAC balance the ground side.
+
+Estimated wire loads failed LVS
+   The schematic's wire-load capacitors are ideal elements that no layout can draw. They were removed once the layout existed, and every row is now judged on the extracted afe.
+
+Headroom bench void under a layout fault
+   Under the planted fault the extracted netlist keeps only labelled net names, and the bench's probe of PBL voided the run. The stage tails and PBL are now labelled in the top cell.
 
 Correlator co-simulation
 ------------------------
@@ -97,7 +133,7 @@ A model library that fails to load is only a message
    ngspice runs on with the outputs held low. ``make cosim-check`` and the receiver bench search the log for it.
 
 False start made no DATA edge
-   The receiver bench sends a 1 us burst 20 us after power-down release. The threshold DAC's reference, filtered at 3.8 Mohm and 1 pF behind a 0.6 pF node, reaches its final current only about 25 us after release, so the burst does not cross the rising threshold. Before the threshold is up, DATA pulses once (4 to 10 us after release) and starts a frame that the correlator aborts, which covers finding R1 in the same run. The burst is still to be moved after the threshold has settled, or the DAC's filter shortened.
+   The receiver bench sent a 1 us burst 20 us after power-down release. The threshold DAC's reference, filtered at 3.8 Mohm and 1 pF behind a 0.6 pF node, reaches its final current only about 25 us after release, so the burst did not cross the rising threshold. The burst now comes 35 us after release, and the bench prints ``false_start_aborted``, which is 1 only when DATA, START, a single CLK edge and then STOP occur between the burst and the frame.
 
 Records
 -------

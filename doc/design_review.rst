@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and calculation, against the specification and the plan alone. Each finding below is a case that fails the plan as first written, with its fix and the run that covers it. A second set of cases (S1 to S3) came from a later reading of the plan and the specification.
+The plan was reviewed before design by reading and calculation, against the specification and the plan alone. Each finding below is a case that fails the plan as first written, with its fix and the run that covers it. A second set of cases (S1 to S3) came from a later reading of the plan and the specification. Cases R8 to R16 came from reading the first landed receiver, rerunning its benches, and a reading of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,49 @@ The plan was reviewed before design by reading and calculation, against the spec
      - high
      - SIG[0] is compared with the first received bit in both modes; the benches use the signature 10010010, which is not a palindrome.
      - Logic bench cases ``valid_8`` (SIG[7:0] = 8'b01001001), ``reversed_8`` and ``reversed_40``; the port table in the README.
+   * - R8
+     - Every receiver deck holds XSPICE devices, so ngspice ran it at a truncation tolerance of 1 whatever ``.options`` said; a zero-amplitude ripple source set a breakpoint every 50 ns; CI used about 100 of its 120 minutes.
+     - high
+     - ``set xtrtol`` at the largest value that passes the check of R3 in the receiver deck itself; the ripple source exists only in the ripple run and is held off through the trims.
+     - ``make rf-step`` (figures in the design notes); CPU time of the receiver, false-wake and ripple runs against the landed ones, and CI's wall time, in the design notes.
+   * - R9
+     - Trim searches on operating points of the whole receiver failed or landed in a false state on the idle oscillator's latch at ss_cold and in some mismatch draws, and gave no figure.
+     - high
+     - Both trims are set from transients after power-down release with no RF, deciding on DATA and CLK alone, as a tester does.
+     - Every receiver-deck row at every corner and sample; ``make seeds`` (ten further draws at tt, design notes).
+   * - R10
+     - The false start at 20 us came before the threshold had settled, so it made no DATA edge and the frame-abort path rested on a settling glitch.
+     - medium
+     - The false start is sent 35 us after release, once the threshold has settled.
+     - The receiver bench's figure ``false_start_aborted``: DATA, START, one CLK edge and STOP between the false start and the frame.
+   * - R11
+     - PSRR margin of 0.5 dB before wiring, and the wires from DETP and DETN to the threshold DAC were never extracted.
+     - high
+     - The DAC is drawn inside afe beside the detector loads; its balancing dummy is built like the code bits (see the design notes), which raised the schematic's worst margin to 45.6 dB; DETP and DETN capacitances to VDD-side and VSS-side nets matched within 0.2 fF.
+     - ``baseband_psrr`` on the extracted afe; the extracted capacitances in the design notes.
+   * - R12
+     - With seven bits and the design threshold at 28 codes, the search could cancel offsets of only 36 codes on one side, about 4 sigma, while the offset bench reported 6.4 sigma.
+     - high
+     - The DAC step is doubled, so the design threshold is 14 codes and 50 codes remain on the smaller side; the offset bench measures the reach from the code where the DAC is balanced.
+     - ``offset`` bench and the goal ``threshold_trim_sigmas``.
+   * - R13
+     - A search on DATA alone gives an integer crossing and no step in millivolts, and adds the comparator's hysteresis.
+     - medium
+     - THR is the mean of the code at which DATA falls as the code climbs and the code at which it rises as the code falls back, plus 14; DETP minus DETN is read at the codes either side of the change in the same transient.
+     - Figures ``thr_step_mv`` and ``threshold_ratio`` of the receiver bench at every corner and sample.
+   * - R14
+     - Model agreement in the limiter cannot see a wrong conversion gain, and noise and signal were compared at two nodes.
+     - medium
+     - Noise referred to the detector output through the chain's gain at the crossing; a project row compares the model's detector '1' level with the transistors'.
+     - The model bench, not built yet (listed in ``signoff/pending``).
+   * - R15
+     - ``make receiver`` ran three simulations where the README promised one.
+     - low
+     - ``make receiver`` runs the nominal receiver at tt alone (``--samples 0``).
+     - The Makefile and the README.
+   * - R16
+     - At a truncation tolerance of 3 the landed oscillator sent a CLK edge 40 ns after START, and at 5 its run latch dropped during the valid frame: its logic raced.
+     - high
+     - Static, race-free oscillator logic with a defined idle state.
+     - ``make step-check``: the receiver's DATA, START, CLK, STOP and WAKE edges at the chosen step and at half of it (design notes); the ``oscillator_step`` bench.
+

@@ -5,23 +5,35 @@ import receiver
 from waveform import MeasurementError
 
 
-def table(case, wake_at=None, stop_at=None, clk_edges=(), one_mv=60.0, idle_ua=4.0, pd_na=30.0):
+def table(case, wake_at=None, stop_at=None, clk_edges=(), one_mv=60.0, idle_ua=4.0, pd_na=30.0,
+          false_start=True, abort_at=None):
     time = np.arange(0, case.stop + 5e-9, 10e-9)
     def step(at):
         return np.where(time >= at, 1.2, 0.0) if at is not None else np.zeros_like(time)
+    def pulse(begin, width):
+        return np.where((time >= begin) & (time < begin + width), 1.2, 0.0)
     clk = np.zeros_like(time)
     for edge in clk_edges:
         clk[(time >= edge) & (time < edge + 1e-6)] = 1.2
+    data = np.zeros_like(time)
+    start = np.zeros_like(time)
+    stop = step(stop_at)
+    if case.false_start and false_start:
+        data += pulse(case.false_start + 0.6e-6, 1e-6)
+        start += pulse(case.false_start + 0.6e-6, 30e-9)
+        clk[(time >= case.false_start + 3.1e-6) & (time < case.false_start + 4.1e-6)] = 1.2
+        aborted = case.false_start + 3.2e-6 if abort_at is None else abort_at
+        stop = np.maximum(stop, pulse(aborted, case.frame_start - aborted))
     current = np.where(time < receiver.RELEASE, pd_na * 1e-9, idle_ua * 1e-6)
     detn = np.full_like(time, 0.95)
     frame = case.frame_start
     detn[(time >= frame) & (time < frame + receiver.BIT)] -= one_mv * 1e-3
-    return {"time": time, "v(wake)": step(wake_at), "v(data)": np.zeros_like(time), "v(clk)": clk,
-            "v(xdut.detp)": np.full_like(time, 0.95), "v(xdut.detn)": detn, "v(xdut.stop)": step(stop_at),
+    return {"time": time, "v(wake)": step(wake_at), "v(data)": data, "v(clk)": clk, "v(xdut.start)": start,
+            "v(xdut.detp)": np.full_like(time, 0.95), "v(xdut.detn)": detn, "v(xdut.stop)": stop,
             "i(vmeter)": current}
 
 
-VALUES = {"trims_done": 1, "thr_trim": 2.0, "thr_zero": -26.0, "thr_step_mv": 1.0, "ftrim_trim": 31.0}
+VALUES = {"trims_done": 1, "thr_trim": 2.0, "thr_zero": -12.0, "thr_step_mv": 2.0, "ftrim_trim": 31.0, "ftrim_error_pct": 0.4}
 
 
 def test_receiver_figures_have_known_answers():
@@ -33,6 +45,7 @@ def test_receiver_figures_have_known_answers():
     assert result["idle_current_ua"] == pytest.approx(4.0, rel=1e-6)
     assert result["one_level_mv"] == pytest.approx(60.0, rel=0.01)
     assert result["threshold_ratio"] == pytest.approx(28.0 / 60.0, rel=0.01)
+    assert result["false_start_aborted"] == 1 and result["thr_step_mv"] == 2.0
 
 
 def test_a_wake_before_the_frame_is_no_correct_wake():
@@ -50,7 +63,7 @@ def test_no_wake_prints_no_wake_time():
 def test_a_running_oscillator_in_the_idle_window_fails():
     case = receiver.scenario("receiver")
     with pytest.raises(MeasurementError):
-        receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6, clk_edges=[40e-6]), VALUES, 1.2)
+        receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6, clk_edges=[47e-6]), VALUES, 1.2)
 
 
 def test_false_wake_needs_the_frame_ended():
@@ -65,6 +78,7 @@ def test_ripple_counts_late_data_edges_only():
     case = receiver.scenario("ripple")
     quiet = table(case)
     quiet["v(data)"] = np.where((quiet["time"] > 5e-6) & (quiet["time"] < 8e-6), 1.2, 0.0)
+    assert receiver.SETTLE + receiver.RELEASE > 8e-6
     assert receiver.figures(case, quiet, VALUES, 1.2)["wake"] == 0
     late = table(case)
     late["v(data)"] = np.where((late["time"] > 40e-6) & (late["time"] < 40.1e-6), 1.2, 0.0)
@@ -76,8 +90,55 @@ def test_an_unfinished_trim_fails():
     case = receiver.scenario("receiver")
     with pytest.raises(MeasurementError):
         receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6), {"trims_done": 0}, 1.2)
-    with pytest.raises(MeasurementError):
-        receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6), dict(VALUES, ftrim_failed=1), 1.2)
+    with pytest.raises(KeyError):
+        receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6), {"trims_done": 1}, 1.2)
+
+
+def test_false_start_must_start_and_abort_a_frame():
+    case = receiver.scenario("receiver")
+    assert receiver.aborted_false_start(case, table(case, wake_at=90e-6, stop_at=90e-6), 0.6)
+    assert not receiver.aborted_false_start(case, table(case, wake_at=90e-6, stop_at=90e-6, false_start=False), 0.6)
+    # a frame that runs to its second clock edge before STOP is no abort on the first sample
+    late = table(case, wake_at=90e-6, stop_at=90e-6, abort_at=case.false_start + 9e-6)
+    late["v(clk)"][(late["time"] >= case.false_start + 8e-6) & (late["time"] < case.false_start + 8.5e-6)] = 1.2
+    assert not receiver.aborted_false_start(case, late, 0.6)
+
+
+def test_false_start_comes_after_the_threshold_settles():
+    case = receiver.scenario("receiver")
+    assert case.false_start - receiver.RELEASE >= 30e-6
+    assert case.frame_start - case.false_start >= 3 * receiver.BIT
+
+
+def test_rf_step_figures_have_known_answers():
+    rms = 0.035 / np.sqrt(2)
+    values = {"setting_step": 45e-12, "half_step": 22e-12, "setting_rms": rms, "half_rms": rms * 1.01, "ac_peak": 0.0354}
+    result = receiver.rf_figures(values)
+    assert result["step_ps"] == pytest.approx(45.0) and result["half_step_ps"] == pytest.approx(22.0)
+    assert result["rfin_peak_mv"] == pytest.approx(35.0)
+    assert result["halving_db"] == pytest.approx(20 * np.log10(1 / 1.01))
+    assert result["halving_db"] < 0
+    assert result["ac_db"] == pytest.approx(20 * np.log10(0.035 / 0.0354))
+    swapped = receiver.rf_figures(dict(values, setting_rms=rms * 1.01, half_rms=rms))
+    assert swapped["halving_db"] == pytest.approx(-result["halving_db"])
+
+
+def test_rf_step_fails_on_a_missing_or_empty_figure():
+    values = {"setting_step": 45e-12, "half_step": 22e-12, "setting_rms": 0.025, "half_rms": 0.0252, "ac_peak": 0.0354}
+    for name in values:
+        with pytest.raises(MeasurementError):
+            receiver.rf_figures({key: value for key, value in values.items() if key != name})
+        with pytest.raises(MeasurementError):
+            receiver.rf_figures(dict(values, **{name: 0.0}))
+
+
+def test_threshold_pins_hold_then_step_in_code_order():
+    changes = receiver.code_changes()
+    assert changes[0] == (receiver.RELEASE + receiver.SETTLE, "thr_low")
+    times = [moment for moment, _ in changes]
+    assert all(later - earlier >= receiver.DWELL - 1e-12 for earlier, later in zip(times[1:], times[2:]))
+    wave = receiver.threshold_wave(6)
+    assert wave.startswith("pwl(0 {vsup * thr_bit(thr_hold, 6)}") and "thr_step(32)" in wave
 
 
 def test_bursts_follow_the_signature_first_bit_first():
