@@ -26,7 +26,7 @@ BASEBAND_XTRTOL = 7
 # trim timing: bias and the threshold reference settle, then DATA is forced high by the lowest
 # threshold so the clock runs two bits, then the threshold code climbs (and falls back) in steps
 SETTLE = 30e-6
-FREE_RUN = 9e-6
+FREE_RUN = 12e-6
 DWELL = 1.5e-6
 STEPS = 33
 COARSE_STRIDE = 4
@@ -194,8 +194,9 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator, half
         "",
         f"xdut vdd 0 rfin iref pd {pin_list()} abbwake",
         "cwake wake 0 10f",
-        "* a picoampere per volt at every node carries the solver through the oscillator's trip, where trap stalled",
-        ".options method=trap rshunt=1e12",
+        "* a femtofarad and a picoampere per volt at every node carry the solver through the oscillator's trip,",
+        "* where trap stalled on nodes that hold only junction capacitance",
+        ".options method=trap rshunt=1e12 cshunt=1e-15",
         "",
         ".control",
         "set num_threads=1",

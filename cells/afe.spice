@@ -74,8 +74,9 @@ xsink PM NB VSS VSS sg13_lv_nmos w=0.5u l=16u
 * 1:1 mirror, 4 um2 each
 xpdiode PM PM VDD VDD sg13_lv_pmos w=1u l=4u
 xpsource GB PM VDD VDD sg13_lv_pmos w=1u l=4u
-* sized for 0.25 uA in each detector device
-xndiode GB GB VSS VSS sg13_lv_nmos w=9.4u l=2u
+* sized for 0.25 uA in each detector device at tt; the ratio is set by simulation because
+* the subthreshold current density of sg13_lv_nmos rises steeply with finger width
+xndiode GB GB VSS VSS sg13_lv_nmos w=6.6u l=2u
 * 0.6 pF, filters reference-current ripple
 xcpm PM VDD cap_cmim w=20u l=20u
 * 1.35 pF, filters reference-current ripple
@@ -92,8 +93,9 @@ xrbrep GB GR VSS rhigh w=0.5u l=30u b=10
 
 * detector and replica
 * 0.25 uA, 32 um2 for offset, short and wide for low gate capacitance
-xmdet DETN GD VSS VSS sg13_lv_nmos w=16u l=2u
-xmrep DETP GR VSS VSS sg13_lv_nmos w=16u l=2u
+* two fingers each, as drawn common-centroid
+xmdet DETN GD VSS VSS sg13_lv_nmos w=16u l=2u ng=2
+xmrep DETP GR VSS VSS sg13_lv_nmos w=16u l=2u ng=2
 
 * load header
 * thick oxide, so the pair's leakage stops in power-down; shared by both loads, so its drop is common mode
@@ -112,8 +114,8 @@ xcfrep DETP VDD cap_cmim w=10u l=10u
 
 * input pair
 * 0.47 uA each, 32 um2 for offset
-xinp OUTN INP TAIL VSS sg13_lv_nmos w=8u l=4u
-xinn OUTP INN TAIL VSS sg13_lv_nmos w=8u l=4u
+xinp OUTN INP TAIL VSS sg13_lv_nmos w=8u l=4u ng=2
+xinn OUTP INN TAIL VSS sg13_lv_nmos w=8u l=4u ng=2
 
 * diode loads
 * about 0.1 uA, wide for weak inversion

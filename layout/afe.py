@@ -248,14 +248,14 @@ via(94.0, 135.0, "Metal2", "Metal5")
 # detector bias: sinks, mirrors and diode
 sink, sink_gate = mos("nmos", 4, 6, 0.5, 16)
 dac_sink, dac_sink_gate = mos("nmos", 24, 6, 0.5, 16)
-ndiode, ndiode_gate = mos("nmos", 44, 4, 9.4, 2)
+ndiode, ndiode_gate = mos("nmos", 44, 4, 6.6, 2)
 for x, y in [(sink[1], 6), (dac_sink[1], 6), (ndiode[1], 4)]:
     vwire("Metal1", x, 1.0, y, 0.16)
 nbf_sink = gate(sink_gate[0], 6.5)
 nb_sink = gate(dac_sink_gate[0], 6.5)
-gb_gate = gate(ndiode_gate[0], 13.4)
+gb_gate = gate(ndiode_gate[0], 10.6)
 hwire("Metal1", ndiode[0], gb_gate[0], gb_gate[1])
-vwire("Metal1", ndiode[0], 13.4, 16.0)
+vwire("Metal1", ndiode[0], 10.6, 16.0)
 via(ndiode[0], 16.0)
 
 box("NWell", 2.8, 18.8, 59.0, 26.2)

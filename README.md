@@ -3,18 +3,19 @@
 abbwake is a wake-up receiver hard macro for IHP SG13G2. It watches a 750 MHz on-off-keyed channel at 200 kb/s from a 50 ohm antenna and asserts WAKE for a battery-powered sensor chip when an 8-bit or 40-bit signature arrives with no more bit errors than a pin-set tolerance. It shares the chip's 1.2 V logic supply (1.08 to 1.32 V, 0 to 70 C), so every analog block is differential or referred to its own replica, and the supply is treated as a noise source.
 
 ```
- 50 ohm  +-----------+  RFIN  +--------+ DETP/DETN +-------+     +-------+ BBP/BBN +------------+ DATA
- source--| L-match   |--------| envdet |-----------| bbamp |-----| bbamp |---------| comparator |----+-----------+
- (bench) | (outside) |        | + rep. |<--+       +-------+     +-------+         +------------+    |           |
-         +-----------+        +--------+   |      threshold current (THR[6:0])           |          v           v
-                                           +---------------------------------------------+    +----------+ START +------------+
- IREF --> bias (feeds every block; PD turns it off)                                            | relaxosc |------>| correlator |--> WAKE
- PD ----> bias, afe, comparator, relaxosc, correlator                                   STOP ->| FTRIM    |  CLK  | SIG LEN40  |
-                                                                                               +----------+------>| TOL PD     |
-                                                                                                                  +------------+
+          +---------------------------- afe (drawn) ----------------------------+
+ 50 ohm   |  +--------+ DETP/DETN +-------+ MIDP/N +-------+                     | BBP/BBN +------------+ DATA
+ source --+--| envdet |-----------| bbamp |--------| bbamp |---------------------+---------| comparator |----+------------+
+ L-match  |  | + rep. |<--+       +-------+        +-------+                     |         +------------+    |            |
+ (bench)  |  +--------+   |  threshold DAC <-- THR[6:0]                          |                           v            v
+          +---------------+------------------------------------------------------+                     +----------+ START +------------+
+ IREF --> bias (feeds every block; PD turns it off)                                                    | relaxosc |------>| correlator |--> WAKE
+ PD ----> bias, afe, comparator, relaxosc, correlator                                           STOP ->| FTRIM    |  CLK  | SIG LEN40  |
+                                                                                                       +----------+------>| TOL PD     |
+                                                                                                                          +------------+
 ```
 
-The always-on path is a subthreshold NMOS square-law envelope detector with a matched replica, two weak-inversion baseband stages with diode-connected PMOS loads and bleed sources, and a continuous-time comparator. The comparator's threshold DAC injects an IREF-derived current at the detector loads, so threshold and signal are referred to the same node and the baseband gain drops out of their ratio. A relaxation oscillator starts on the first rising DATA edge and realigns on every later one, so the bit clock runs only while a signature is checked. The signature correlator is SystemVerilog, co-simulated in ngspice through Verilator.
+The always-on path is a subthreshold NMOS square-law envelope detector with a matched replica, two weak-inversion baseband stages with diode-connected PMOS loads and bleed sources, and a continuous-time comparator. The threshold DAC sits in the drawn core beside the detector loads and injects an IREF-derived current there, so threshold and signal are referred to the same node and the baseband gain drops out of their ratio. A relaxation oscillator starts on the first rising DATA edge and realigns on every later one, so the bit clock runs only while a signature is checked; its logic is static, with a defined idle state. The signature correlator is SystemVerilog, co-simulated in ngspice through Verilator. The detector, the DAC and both baseband stages form the drawn cell `afe` (layout/afe.py), which passes the kit's DRC and LVS and is simulated from its extraction in every row; the comparator, bias, oscillator and match stay schematic.
 
 ## Results
 
@@ -47,14 +48,14 @@ The receiver at tt trims THR to code 0 and FTRIM to code 31, and the threshold t
 
 ## Set-up and use
 
-The machine needs ngspice 45, Verilator 5, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the PATH. `signoff` judges the design against the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not yet met are listed in `signoff/pending`.
+The machine needs ngspice 45, Verilator 5, Icarus Verilog, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the PATH. `signoff` judges the design against the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not yet met are listed in `signoff/pending`.
 
 ```
-make receiver          # installs the Python packages, builds the correlator model, runs the receiver bench at tt
+make receiver          # installs the Python packages, builds the correlator model and the layout, runs the nominal receiver at tt
 make test              # installs the Python packages and runs the project's own tests (pytest)
 ```
 
-`make signoff` runs every check of `signoff/abbwake.toml`, as CI does in `.ci/run`. Python packages are listed in `requirements.txt`.
+`make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`: `abbwake.toml` (the specification's rows), `afe.toml` (DRC, LVS and extraction of the drawn core, and its headroom row) and `crossings.toml` (each block's short benches at the crossings of supply, temperature and passive corners). Records too long for CI are make targets: `make rf-step` (the carrier's integration step in the receiver deck), `make step-check` (the receiver's edges at the chosen step and at half of it), `make seeds` (ten further mismatch draws of the receiver at tt) and `make op-table`. Python packages are listed in `requirements.txt`.
 
 ## Ports
 
@@ -78,9 +79,10 @@ A valid signature starts with '1' and has a rising edge at least every three bit
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block; `afe` and `abbwake` are the levels above the leaf blocks |
+| `cells/` | one SPICE file per block; `afe.spice` holds the drawn core with its detector and stage subcircuits, and `abbwake.spice` is the top level |
+| `layout/` | the KLayout script that draws `afe` |
 | `rtl/` | the correlator and its co-simulation wrapper |
 | `benches/` | ngspice decks and their Python drivers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the project's own measurements; inputs in `tests/cases/` |
-| `doc/` | design review, design notes and datasheet |
+| `doc/` | design review, design notes, datasheet and the layout picture |
