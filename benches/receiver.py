@@ -19,7 +19,7 @@ TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 
 # ngspice forces trtol to 1 in a deck with XSPICE devices; xtrtol sets it instead.
 # the carrier's setting is the largest that passes the rf_step check in this deck
-RF_XTRTOL = 2
+RF_XTRTOL = 1
 # no carrier in the ripple run, so only the ripple's own edges need resolving
 BASEBAND_XTRTOL = 7
 

@@ -54,6 +54,9 @@ xinref stage reference tail tail sg13_lv_pmos w=4u l=1u
 * mirror load
 xdiode mirror mirror VSS VSS sg13_lv_nmos w=2u l=2u
 xmirror stage mirror VSS VSS sg13_lv_nmos w=2u l=2u
+* 74 fF slows the regenerative trip enough for trap to follow it; without it the
+* receiver runs stopped with a timestep too small at the first trip of a frame
+xcstage stage VSS cap_cmim w=7u l=7u
 
 * second stage
 * detect falls when the ramp reaches the reference

@@ -24,6 +24,12 @@ Supply rejection margin of 41.7 dB
 Power-down current of 460 nA at ff_hot
    The 16/2 low-Vt detector pair leaked 411 nA with its gates at VSS. A thick-oxide PMOS header, driven by PD, now feeds both detector loads, and envdet and afe take PD as a port. The header is shared by both loads, so its small drop is common mode.
 
+Extracted detector carried 40 % less current
+   The schematic drew M_D and M_R as single 16 um devices and the layout as two 8 um fingers each. In weak inversion the sg13_lv NMOS current density rises steeply with finger width (at ss, 0 C and the same gate voltage, one 16 um finger gives 200 nA and two 8 um fingers 111 nA), so on the extracted afe the detector ran at 0.16 uA at ss_cold instead of 0.28 uA, and the '1' level fell with it. The schematic now gives the detector pair and both input pairs as two fingers (``ng=2``), as drawn, and the gate-bias diode is resized from 9.4 to 6.6 um for 0.25 uA a device at tt.
+
+RF match detuned by the extracted core
+   With afe extracted the core presents 102.7 fF at RFIN (``rfin`` bench) against 78.4 fF for the schematic, and the match tuned for 84 fF lost 1.4 dB at RFIN. The shunt capacitor is now 181 fF, which keeps the 284 fF that resonates with 157.8 nH.
+
 RF match not realisable with 344 fF at RFIN
    A 254 fF tuning capacitor on chip brought RFIN to 344 fF in parallel with 493 kohm. With an inductor Q of 30, the input resistance of the match is then about 21 ohm at resonance, and S11 cannot reach -10 dB. The tuning capacitor was removed. The core presents 84 fF in parallel with 570 kohm at 750 MHz (an AC run of bias and afe made by hand at tt), and the off-chip match is 157.8 nH in series with a 200 fF shunt capacitor: 19.3 dB from the source's open-circuit voltage to RFIN and S11 of -12.5 dB by a calculation on those values, within 0.9 dB over a 15 % change of the core's capacitance. The '1' level rose with the higher RFIN swing, so the DAC's fixed current was raised from 16 to 28 units to keep the design threshold near 0.42 of the '1' level.
 
@@ -44,6 +50,9 @@ Threshold search reached only 36 codes on one side
 
 Wide low-Vt DAC units sat at 57 mV of gate voltage
    Drawing each bit as one wide finger, so that extraction gives one device a bit instead of one a unit, put the reference diode of sg13_lv devices at 57 mV, below its own saturation, and the step grew from 1.9 to 3.2 mV with the design threshold at -0.5 codes instead of -14. The narrow 0.15 um units had hidden this with their narrow-width threshold shift. The DAC's diode, fixed source, dummy and bits are now thick-oxide devices of 1 um per unit, whose diode sits near 0.5 V, and the ratio of source to diode current is within 2 % at 0.9 V of drain.
+
+Binary weights off by up to 37 %
+   The thick-oxide bits are single fingers of 1 to 64 um, and their current per width rises by 37 % from 1 um to 64 um at tt, so bit 6 carries 87.8 units of bit 0 instead of 64 (``sg13_hv_nmos`` at 2 nA a unit). The code stays monotonic, because each bit still exceeds the sum of the lower ones, but single steps range from 1 to about 3 units, so the threshold search can see DATA change twice near a carry. The search takes the first fall on the way up and the first rise on the way back, and the bench reads the step at that code. Sizing each bit's width by simulation would flatten the steps; it is not done yet.
 
 Balancing dummy cost 11 dB of supply rejection
    With wide DAC devices, the dummy on DETN (gate and source tied to VSS) no longer matched the capacitance of the fixed source on DETP, and the nominal margin at tt fell from 48 to 37 dB. A supply decomposition (supply ripple applied to one block's rail at a time) showed the detector rail dominant above 100 kHz. The dummy is now a source like the bits, its gate on the DAC reference and its source behind a switch that is always open, and the worst margin over 15 samples rose to 45.6 dB (ss_cold sample 1, ``signoff sim signoff/abbwake.toml psrr --corner tt,ss_cold,ff_hot``).
@@ -73,7 +82,22 @@ Comparator output floating in power-down
    PB at VDD turns off the second stage's load, and the trip loop hung at mid-rail drawing 18 uA. A pull-up gated by the run latch holds that node while idle.
 
 Timestep too small at trips
-   Long steps into a trip failed Newton and could not recover at tiny steps on the high-impedance IREF node. The oscillator's own benches use gear with a 2 ns maximum step, which agrees with 1 ns steps within 0.01 %. The receiver benches keep trapezoidal integration for the carrier and have not met the failure.
+   Long steps into a trip failed Newton and could not recover at tiny steps on the high-impedance IREF node. The oscillator's own benches use gear with a 2 ns maximum step, which agrees with 1 ns steps within 0.01 %.
+
+Trip pulse raced the divider
+   At a truncation tolerance of 3 the RC trip pulse and the capacitor-held master gave a CLK edge 40 ns after START, and at 5 the run latch dropped during a valid frame. The divider is now two static latches in a Gray-code handshake (the first latch takes the inverse of the second while the comparator's first stage is high, the second copies the first while its output stage is high), and the ramp is dumped while they differ. While idle both are held in a defined state by the run latch, and a DATA edge forces the same trip state, so a frame can only start from a dumped ramp. The oscillator_step bench gives the same edges at trtol 3 and 3/8 at every corner, 0.7 ns apart at most.
+
+Master and slave wrote together
+   Enabled from the output stage through a PMOS and an NMOS, the slave began writing at 0.3 V at ff_hot while the master still conducted, and CLK stopped at mid-rail. The master now takes its enable from the first stage and the slave from the output stage.
+
+Slow master flip at the threshold
+   The first stage follows the ramp slowly, so the dump began before the master had settled, and gear stopped with a timestep too small. A PMOS from the tail, gated by the output stage, latches the trip until the ramp is dumped.
+
+Run latch supply coupled into the bias
+   Supplying the run keeper from PDB let every trip disturb the bias. The keeper is now on VDD, and power-down acts through the source of the run latch's pull-down.
+
+Trap stalled at the oscillator's trip in the receiver deck
+   In the receiver deck at xtrtol 2 the new oscillator's trip stopped trap with a timestep too small at 35 to 59 us in some runs, and in the frequency_trim bench gear stopped the same way at code 4 at ff with wcs passives. Several changes each moved the failure away in one case but not in another (a shunt of 1 pA/V at every node, a larger gmin, a looser reltol, a shorter maximum step, more Newton iterations). Damping trap with ``xmu=0.4`` cured it but lowered RFIN by 3.9 dB, far outside R3. A femtofarad at every node (``cshunt=1e-15``) cured every case tried, and is set in every deck that holds the oscillator. A 74 fF capacitor on the first stage's output also cured it but slowed the trip by 0.4 us.
 
 Simulation
 ----------
@@ -140,6 +164,9 @@ Records
 
 Operating points at ss_cold (finding R2)
    ``make op-table`` (``signoff sim signoff/abbwake.toml op_table --corner ss_cold``) writes the ladder of afe and comparator at ss, 1.08 V, 0 C, code 0 and no RF; doc/op_ss_cold.txt is its output. Tail drain-source voltages: 0.50 V (first stage), 0.63 V (second stage), 0.35 V (comparator); at the code with the lowest detector common mode the first stage keeps 0.44 V. Every tail keeps more than 100 mV.
+
+Detector output capacitances (finding R11)
+   From ``signoff extract signoff/afe.toml afe`` (build/extracted/afe.spice), summing every capacitor with DETP or DETN at one end by the net at the other, and leaving out the 4.01 fF between DETP and DETN: to VDD-side nets (VDD, PBL, MIDP, MIDN) DETP has 2.353 fF and DETN 2.203 fF, a difference of 0.150 fF; to every other net (VSS, DGF, GD, GR, NBF, the tails, DG and the DAC's switch nodes) DETP has 39.130 fF and DETN 39.080 fF, a difference of 0.050 fF. Both are within 0.2 fF. Counting the load resistors' body nets on the VDD side instead gives 0.146 and 0.054 fF.
 
 Integration step of the carrier (finding R3)
    ``make rf-step`` runs bias, afe, comparator and the match at tt with -44 dBm from 0.5 us. With trapezoidal integration, reltol 1e-4 and trtol 1, the mean step on the carrier is 33.9 ps and RFIN is 35.5 mV peak (19.0 dB above the source's open-circuit voltage). At trtol 0.125 the step halves to 16.7 ps and RFIN moves by 0.07 dB. The small-signal AC gain at 750 MHz differs from the transient by 0.14 dB. Both are within 0.2 dB, so every deck that carries the carrier uses trap at trtol 1.

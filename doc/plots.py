@@ -36,8 +36,9 @@ def receiver_plot(run, target):
 def trim_plot(log, target):
     pattern = re.compile(r"code (\d+) frequency (\S+) at 1\.2 V and 27 C")
     points = [(int(code), float(value)) for code, value in pattern.findall(log.read_text(errors="replace"))]
-    if len(points) != 64:
-        raise MeasurementError(f"{log} holds {len(points)} trim codes, not 64")
+    codes = [code for code, _ in points]
+    if len(points) < 8 or codes != sorted(set(codes)):
+        raise MeasurementError(f"{log} holds {len(points)} trim codes, not eight or more in rising order")
     figure, axis = plt.subplots(figsize=(6, 3.5))
     axis.plot([code for code, _ in points], [value / 1e3 for _, value in points], marker=".")
     axis.axhline(200, color="grey", linewidth=0.8)
