@@ -70,31 +70,31 @@ xlatch stage detect tail tail sg13_lv_pmos w=1u l=0.5u
 xidle detect run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * divider master
-* clk takes the inverse of b while stage is high; the master needs stage well above the level
+* bit takes the inverse of b while stage is high; the master needs stage well above the level
 * at which the second stage pulls detect low, so master and slave never write together
-xclkp CLK clk_n VDD VDD sg13_lv_pmos w=0.15u l=1u
-xclkn CLK clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xclknp clk_n CLK VDD VDD sg13_lv_pmos w=0.15u l=1u
-xclknn clk_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xclkp bit clk_n VDD VDD sg13_lv_pmos w=0.15u l=1u
+xclkn bit clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xclknp clk_n bit VDD VDD sg13_lv_pmos w=0.15u l=1u
+xclknn clk_n bit VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmaster masterwrite stage VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xmasterclear CLK b masterwrite VSS sg13_lv_nmos w=0.6u l=0.13u
+xmasterclear bit b masterwrite VSS sg13_lv_nmos w=0.6u l=0.13u
 xmasterset clk_n b_n masterwrite VSS sg13_lv_nmos w=0.6u l=0.13u
-* clk low while idle
-xidleclk CLK run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* bit low while idle
+xidleclk bit run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * divider slave
-* b copies clk while detect is high; b_n is supplied from run, so b rests at 1 while idle
+* b copies bit while detect is high; b_n is supplied from run, so b rests at 1 while idle
 xbp b b_n VDD VDD sg13_lv_pmos w=0.15u l=1u
 xbn b b_n VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 xbnp b_n b run VDD sg13_lv_pmos w=0.15u l=4u
 xbnn b_n b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xslave slavewrite detect VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xslaveset b_n CLK slavewrite VSS sg13_lv_nmos w=0.6u l=0.13u
+xslaveset b_n bit slavewrite VSS sg13_lv_nmos w=0.6u l=0.13u
 xslaveclear b clk_n slavewrite VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * ramp reset
-* on while clk and b differ, from the trip until the comparator has recovered
-xdumprise ramp CLK dumprise VSS sg13_lv_nmos w=2u l=0.13u
+* on while bit and b differ, from the trip until the comparator has recovered
+xdumprise ramp bit dumprise VSS sg13_lv_nmos w=2u l=0.13u
 xdumprise2 dumprise b_n VSS VSS sg13_lv_nmos w=2u l=0.13u
 xdumpfall ramp clk_n dumpfall VSS sg13_lv_nmos w=2u l=0.13u
 xdumpfall2 dumpfall b VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -134,4 +134,12 @@ xcslow run_slow VSS cap_cmim w=7u l=7u
 xstartp START run_slow run VDD sg13_lv_pmos w=0.6u l=0.13u
 xstartn START run_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xstartidle START run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* clock buffer
+* the divider's weak pull-up gives a slow edge, and at the correlator's input bridge it
+* stopped trap with a timestep too small; two inverters hand on a sharp one
+xbufn1 bit_n bit VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xbufp1 bit_n bit VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xbufn2 CLK bit_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xbufp2 CLK bit_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends relaxosc
