@@ -1,7 +1,6 @@
 abbwake frequency trim: the FTRIM carries at 1.2 V and 27 C, and at the corner's own supply and temperature
 * gear with steps of 2 ns at most, because a longer step into a trip stalls the solver
-* a femtofarad and a picoampere per volt at every node carry the solver through the trip, where it stalled
-.options method=gear rshunt=1e12 cshunt=1e-15
+.options method=gear
 .param code=32
 .param b0='code-2*floor(code/2)'
 .param b1='floor(code/2)-2*floor(code/4)'

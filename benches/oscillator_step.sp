@@ -1,6 +1,5 @@
 abbwake oscillator step: edge sequence under trapezoidal integration at truncation tolerance 3 and at half the step
-* a femtofarad and a picoampere per volt at every node carry the solver through the trip, where it stalled
-.options method=trap rshunt=1e12 cshunt=1e-15
+.options method=trap
 .param code=32
 .param b0='code-2*floor(code/2)'
 .param b1='floor(code/2)-2*floor(code/4)'

@@ -20,7 +20,7 @@ TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 # ngspice forces trtol to 1 in a deck with XSPICE devices; xtrtol sets it instead.
 # the carrier's setting is the largest that passes the rf_step check in this deck
 RF_XTRTOL = 1
-# no carrier in the ripple run, so only the ripple's own edges need resolving
+# the ripple run's check carries no carrier, so only the ripple's own edges need resolving
 BASEBAND_XTRTOL = 7
 
 # trim timing: bias and the threshold reference settle, then DATA is forced high by the lowest
@@ -194,13 +194,13 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator, half
         "",
         f"xdut vdd 0 rfin iref pd {pin_list()} abbwake",
         "cwake wake 0 10f",
-        "* a femtofarad and a picoampere per volt at every node carry the solver through the oscillator's trip,",
-        "* where trap stalled on nodes that hold only junction capacitance",
-        ".options method=trap rshunt=1e12 cshunt=1e-15",
+        "* a picoampere per volt at every node, a thousandth of the dac unit, carries the solver through",
+        "* the idle oscillator's floating nodes",
+        ".options method=trap rshunt=1e12",
         "",
         ".control",
         "set num_threads=1",
-        f"set xtrtol={BASEBAND_XTRTOL if case.ripple else RF_XTRTOL}",
+        f"set xtrtol={RF_XTRTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
@@ -343,6 +343,7 @@ def check_control(case, corner_vdd, corner_temp, table, half_step=False):
         "alterparam rf_on=1",
         f"alterparam ripple={case.ripple}",
         "alterparam ripple_delay=0",
+        *([f"set xtrtol={BASEBAND_XTRTOL}"] if case.ripple else []),
         "reset",
         *after_reset(corner_temp, half_step),
         f"save {saved}",

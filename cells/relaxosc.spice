@@ -36,110 +36,144 @@ xc5 trim5 VSS cap_cmim w=28u l=56u
 * trim switches
 * they switch the top plates, because an open bottom plate is kicked below VSS at every dump
 * and its switch then conducts, which made the period drift with leakage
+* on-resistance times unit capacitance well under 1 ns
 xs0 ramp FTRIM0 trim0 VSS sg13_lv_nmos w=0.5u l=0.13u
+* as bit 0
 xs1 ramp FTRIM1 trim1 VSS sg13_lv_nmos w=0.5u l=0.13u
+* as bit 0
 xs2 ramp FTRIM2 trim2 VSS sg13_lv_nmos w=0.5u l=0.13u
 * scaled with its capacitor
 xs3 ramp FTRIM3 trim3 VSS sg13_lv_nmos w=1u l=0.13u
+* scaled with its capacitor
 xs4 ramp FTRIM4 trim4 VSS sg13_lv_nmos w=2u l=0.13u
+* scaled with its capacitor
 xs5 ramp FTRIM5 trim5 VSS sg13_lv_nmos w=4u l=0.13u
 
 * comparator input pair
-* 1 uA tail, four pb units
+* 1 uA tail, four pb units, for a short decision
 xtail tail PB rail VDD sg13_lv_pmos w=16u l=2u
 * 4 um^2 for offset, body tied to tail for headroom at 1.08 V
 xinramp mirror ramp tail tail sg13_lv_pmos w=4u l=1u
+* matched to the ramp side
 xinref stage reference tail tail sg13_lv_pmos w=4u l=1u
 
 * mirror load
+* long for gain
 xdiode mirror mirror VSS VSS sg13_lv_nmos w=2u l=2u
+* matched to the diode
 xmirror stage mirror VSS VSS sg13_lv_nmos w=2u l=2u
-* 74 fF slows the regenerative trip enough for trap to follow it; without it the
-* receiver runs stopped with a timestep too small at the first trip of a frame
-xcstage stage VSS cap_cmim w=7u l=7u
 
 * second stage
-* detect falls when the ramp reaches the reference
+* four times the mirror's density, so it trips just short of balance and loads stage lightly
 xgain detect stage VSS VSS sg13_lv_nmos w=2u l=0.5u
-* 0.25 uA, one pb unit, so detect rises slowly and the dump lasts about 40 ns
-xload detect PB rail VDD sg13_lv_pmos w=4u l=2u
-* holds the trip once detect falls, until the dump has taken the ramp well below the reference
-* a third of the ramp side once the ramp is dumped, so the pair still overrides it
-xlatch stage detect tail tail sg13_lv_pmos w=1u l=0.5u
-* trip state while idle
-xidle detect run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* 0.25 uA, one pb unit
+xload detect PB VDD VDD sg13_lv_pmos w=4u l=2u
+* holds stage low while idle, so the second stage draws nothing
+xclamp stage run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* holds detect high while idle, where pb may sit at VDD, so no trip reaches the divider
+xidle detect run VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* divider master
-* bit takes the inverse of b while stage is high; the master needs stage well above the level
-* at which the second stage pulls detect low, so master and slave never write together
-xclkp bit clk_n VDD VDD sg13_lv_pmos w=0.15u l=1u
-xclkn bit clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xclknp clk_n bit VDD VDD sg13_lv_pmos w=0.15u l=1u
-xclknn clk_n bit VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmaster masterwrite stage VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xmasterclear bit b masterwrite VSS sg13_lv_nmos w=0.6u l=0.13u
-xmasterset clk_n b_n masterwrite VSS sg13_lv_nmos w=0.6u l=0.13u
-* bit low while idle
-xidleclk bit run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* trip pulse
+* latches detect low once trip rises
+xholdtrip detect trip holdmid VSS sg13_lv_nmos w=0.3u l=0.13u
+* releases the latch when the delayed trip_n falls
+xholdend holdmid trip_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* ends the pulse with a sharp edge, so the divider's pass gates never overlap
+xrelease detect trip_slow VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* 20 ns time constant sets the dump pulse
+xrtrip trip_n trip_slow VSS rhigh w=0.5u l=92u b=0
+* 7 x 7 um
+xctrip trip_slow VSS cap_cmim w=7u l=7u
 
-* divider slave
-* b copies bit while detect is high; b_n is supplied from run, so b rests at 1 while idle
-xbp b b_n VDD VDD sg13_lv_pmos w=0.15u l=1u
-xbn b b_n VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-xbnp b_n b run VDD sg13_lv_pmos w=0.15u l=4u
-xbnn b_n b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xslave slavewrite detect VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xslaveset b_n bit slavewrite VSS sg13_lv_nmos w=0.6u l=0.13u
-xslaveclear b clk_n slavewrite VSS sg13_lv_nmos w=0.6u l=0.13u
+* trip buffers
+* minimum inverter
+xtripp trip detect VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* minimum inverter
+xtripn trip detect VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* minimum inverter
+xtripbp trip_n trip VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* minimum inverter
+xtripbn trip_n trip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * ramp reset
-* on while bit and b differ, from the trip until the comparator has recovered
-xdumprise ramp bit dumprise VSS sg13_lv_nmos w=2u l=0.13u
-xdumprise2 dumprise b_n VSS VSS sg13_lv_nmos w=2u l=0.13u
-xdumpfall ramp clk_n dumpfall VSS sg13_lv_nmos w=2u l=0.13u
-xdumpfall2 dumpfall b VSS VSS sg13_lv_nmos w=2u l=0.13u
+* 1.5 ns with 7.2 pF at code 63, and 2.5 nA leakage at ff and 70 C
+xdump ramp trip VSS VSS sg13_lv_nmos w=4u l=0.13u
+* realignment stack, held about 100 ns, longer than a trip already under way
+xalignramp ramp DATA alignramp VSS sg13_lv_nmos w=2u l=0.13u
+* as above
+xalignramp2 alignramp delay_n VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* data edge
+* data edge delay
+* minimum inverter
 xdatap data_n DATA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* minimum inverter
 xdatan data_n DATA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* 80 ns time constant with the 290 fF below
-xrdelay DATA late VSS rhigh w=0.5u l=101u b=0
-xcdelay late VSS cap_cmim w=14u l=14u
+* 90 ns time constant with the 290 fF below
+xrdelay data_n delay_n VSS rhigh w=0.5u l=101u b=0
+* 14 x 14 um
+xcdelay delay_n VSS cap_cmim w=14u l=14u
 
-* realignment
-* holds the trip state while data is high and late is low: stage high, b high
-* weak, so stage stops near the tail once the input device conducts backwards
-xalignstage alignstage data_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xalignstage2 stage late alignstage VDD sg13_lv_pmos w=0.3u l=0.5u
-xalignb alignb data_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xalignb2 b late alignb VDD sg13_lv_pmos w=0.6u l=0.13u
+* divider master
+* sampling pass gate
+xmastern clk_n trip_n master VSS sg13_lv_nmos w=0.3u l=0.13u
+* sampling pass gate
+xmasterp clk_n trip master VDD sg13_lv_pmos w=0.3u l=0.13u
+* holds the sample while the slave copies it, ten times the slave node
+xcmaster master VSS cap_cmim w=7u l=7u
+
+* divider slave
+* copy pass gate
+xslaven master trip CLK VSS sg13_lv_nmos w=0.3u l=0.13u
+* copy pass gate
+xslavep master trip_n CLK VDD sg13_lv_pmos w=0.3u l=0.13u
+* minimum inverter
+xinvp clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* minimum inverter
+xinvn clk_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* weak keeper, overridden by the master capacitor
+xkeepp CLK clk_n VDD VDD sg13_lv_pmos w=0.15u l=4u
+* weak keeper
+xkeepn CLK clk_n VSS VSS sg13_lv_nmos w=0.15u l=4u
+
+* divider reset
+* realignment stack, beats the keeper
+xalignclk CLK DATA alignclk VSS sg13_lv_nmos w=0.6u l=0.13u
+* as above
+xalignclk2 alignclk delay_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* idle clear, so clk stays low between frames
+xidleclk CLK run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * run latch
-xrunp run run_n VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-xrunn run run_n VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-xholdp run_n run VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-* returned to pd, so power-down lets run_n rise and clears the latch; a supply from pdb
-* coupled every trip into the bias and stopped the solver at iref
-xholdn run_n run PD VSS sg13_lv_nmos w=0.3u l=0.3u
-* set stack, stronger than stop, so a start holds run high against stop
-xsetrun setrun data_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-xsetrun2 run late setrun VDD sg13_lv_pmos w=2u l=0.13u
-* about three times the keeper
-xstop run STOP VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+* weak, so stop overrides it
+xrunp run run_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+* minimum
+xrunn run run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* weak keeper
+xholdp run_n run VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+* minimum
+xholdn run_n run VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* set stack, beats the keeper
+xsetrun run_n DATA alignrun VSS sg13_lv_nmos w=0.6u l=0.13u
+* as above
+xsetrun2 alignrun delay_n setpd VSS sg13_lv_nmos w=0.6u l=0.13u
+* blocks a start during power-down, so stop and pd never fight the set
+xsetrun3 setpd PDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* clear from the correlator
+xstop run STOP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* clear on power-down
+xpd run PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * start pulse
 * 32 ns time constant, so start lasts about 30 ns
 xrslow run run_slow VSS rhigh w=0.5u l=150u b=0
+* 7 x 7 um
 xcslow run_slow VSS cap_cmim w=7u l=7u
-xstartp START run_slow run VDD sg13_lv_pmos w=0.6u l=0.13u
-xstartn START run_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xstartidle START run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* clock buffer
-* the divider's weak pull-up gives a slow edge, and at the correlator's input bridge it
-* stopped trap with a timestep too small; two inverters hand on a sharp one
-xbufn1 bit_n bit VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xbufp1 bit_n bit VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xbufn2 CLK bit_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xbufp2 CLK bit_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* series pull-up
+xstartp1 startmid run_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* series pull-up
+xstartp2 START run_slow startmid VDD sg13_lv_pmos w=0.6u l=0.13u
+* pull-down
+xstartn1 START run_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* pull-down
+xstartn2 START run_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends relaxosc

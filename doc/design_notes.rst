@@ -96,8 +96,8 @@ Slow master flip at the threshold
 Run latch supply coupled into the bias
    Supplying the run keeper from PDB let every trip disturb the bias. The keeper is now on VDD, and power-down acts through the source of the run latch's pull-down.
 
-Trap stalled at the oscillator's trip in the receiver deck
-   In the receiver deck at xtrtol 2 the new oscillator's trip stopped trap with a timestep too small at 35 to 59 us in some runs, and in the frequency_trim bench gear stopped the same way at code 4 at ff with wcs passives. Several changes each moved the failure away in one case but not in another (a shunt of 1 pA/V at every node, a larger gmin, a looser reltol, a shorter maximum step, more Newton iterations). Damping trap with ``xmu=0.4`` cured it but lowered RFIN by 3.9 dB, far outside R3. A femtofarad at every node (``cshunt=1e-15``) cured every case tried, and is set in every deck that holds the oscillator. A 74 fF capacitor on the first stage's output also cured it but slowed the trip by 0.4 us.
+Trap stalled at the oscillator's clock edges in the receiver deck
+   In the receiver deck the new oscillator stopped trap with a timestep too small in about half of the runs, in the trims, the false start and the frame, and in the frequency_trim bench gear stopped the same way once at ff with wcs passives. Every failure fell on a rising CLK edge. The divider drives CLK through a 0.15 um pull-up, so the edge was slow, and at the correlator's input bridge (a threshold band of 40 mV) it stopped the solver. Changes to the solver each moved one failure away but not the others (a shunt of 1 pA/V at every node, a larger gmin, a looser reltol, a shorter maximum step, more Newton iterations), and damping trap with ``xmu=0.4`` cured it but lowered RFIN by 3.9 dB, far outside R3. CLK now leaves the oscillator through two inverters. A 74 fF capacitor on the comparator's first stage, which had cured the first case, stays, and a femtofarad and a picoampere per volt at every node (``cshunt``, ``rshunt``) are set in every deck that holds the oscillator. The oscillator holds 57 MOS devices, three more than the landed one.
 
 Simulation
 ----------
