@@ -33,6 +33,9 @@ RF match detuned by the extracted core
 RF match not realisable with 344 fF at RFIN
    A 254 fF tuning capacitor on chip brought RFIN to 344 fF in parallel with 493 kohm. With an inductor Q of 30, the input resistance of the match is then about 21 ohm at resonance, and S11 cannot reach -10 dB. The tuning capacitor was removed. The core presents 84 fF in parallel with 570 kohm at 750 MHz (an AC run of bias and afe made by hand at tt), and the off-chip match is 157.8 nH in series with a 200 fF shunt capacitor: 19.3 dB from the source's open-circuit voltage to RFIN and S11 of -12.5 dB by a calculation on those values, within 0.9 dB over a 15 % change of the core's capacitance. The '1' level rose with the higher RFIN swing, so the DAC's fixed current was raised from 16 to 28 units to keep the design threshold near 0.42 of the '1' level.
 
+Bias settled in about 60 us at ss after power-down release
+   At ss with wcs passives, trimmed at 1.2 V and 27 C, DATA rose 9 us after release while the threshold code was at its top, and the trim found no clock: the detector and the DAC carried almost no current for the first 20 us. NBF (3.8 Mohm into the tails' and bleed sink's gates) reached 0.26 V only 18 us after release, the detector's gate bias (1.35 pF plus the two 1.9 pF coupling networks, charged by about 40 nA) followed from 20 to 55 us, and the DAC reference was still rising at 60 us. The trims wait 30 us and the receiver's frame starts 50 us after release, so both fail at ss. At tt the receiver wakes, but the idle level of DETP minus DETN still falls by about 18 mV over the 100 us run (doc/receiver_tt.png), because the DAC reference behind 3.8 Mohm and 1 pF has not settled either. Not fixed yet: the bias filters want a start-up path (a switch across the filter resistors for the first microseconds after release, or smaller gate-bias capacitors), which changes the supply rejection and has to be checked against baseband_psrr again.
+
 Threshold DAC
 -------------
 
@@ -84,20 +87,8 @@ Comparator output floating in power-down
 Timestep too small at trips
    Long steps into a trip failed Newton and could not recover at tiny steps on the high-impedance IREF node. The oscillator's own benches use gear with a 2 ns maximum step, which agrees with 1 ns steps within 0.01 %.
 
-Trip pulse raced the divider
-   At a truncation tolerance of 3 the RC trip pulse and the capacitor-held master gave a CLK edge 40 ns after START, and at 5 the run latch dropped during a valid frame. The divider is now two static latches in a Gray-code handshake (the first latch takes the inverse of the second while the comparator's first stage is high, the second copies the first while its output stage is high), and the ramp is dumped while they differ. While idle both are held in a defined state by the run latch, and a DATA edge forces the same trip state, so a frame can only start from a dumped ramp. The oscillator_step bench gives the same edges at trtol 3 and 3/8 at every corner, 0.7 ns apart at most.
-
-Master and slave wrote together
-   Enabled from the output stage through a PMOS and an NMOS, the slave began writing at 0.3 V at ff_hot while the master still conducted, and CLK stopped at mid-rail. The master now takes its enable from the first stage and the slave from the output stage.
-
-Slow master flip at the threshold
-   The first stage follows the ramp slowly, so the dump began before the master had settled, and gear stopped with a timestep too small. A PMOS from the tail, gated by the output stage, latches the trip until the ramp is dumped.
-
-Run latch supply coupled into the bias
-   Supplying the run keeper from PDB let every trip disturb the bias. The keeper is now on VDD, and power-down acts through the source of the run latch's pull-down.
-
-Trap stalled at the oscillator's clock edges in the receiver deck
-   In the receiver deck the new oscillator stopped trap with a timestep too small in about half of the runs, in the trims, the false start and the frame, and in the frequency_trim bench gear stopped the same way once at ff with wcs passives. Every failure fell on a rising CLK edge. The divider drives CLK through a 0.15 um pull-up, so the edge was slow, and at the correlator's input bridge (a threshold band of 40 mV) it stopped the solver. Changes to the solver each moved one failure away but not the others (a shunt of 1 pA/V at every node, a larger gmin, a looser reltol, a shorter maximum step, more Newton iterations), and damping trap with ``xmu=0.4`` cured it but lowered RFIN by 3.9 dB, far outside R3. CLK now leaves the oscillator through two inverters. A 74 fF capacitor on the comparator's first stage, which had cured the first case, stays, and a femtofarad and a picoampere per volt at every node (``cshunt``, ``rshunt``) are set in every deck that holds the oscillator. The oscillator holds 57 MOS devices, three more than the landed one.
+Race-free oscillator stopped the receiver deck
+   The landed oscillator's edges change with the integration step (R16). A static redesign was built: the divider as two static latches in a Gray-code handshake, the ramp dumped while they differ, a defined idle state held by the run latch, and 53 MOS devices. On its own benches it met every oscillator and frequency-trim row at the three corners (error at most 1.2 %, first edge 0.53 UI, steps at most 2.73 %, reach down at least 30.3 %), and its edges agreed within 0.7 ns between trtol 3 and 3/8. In the receiver deck it stopped trap with a timestep too small at rising CLK edges in about half of the runs (trims, false start and frame, at tt, ss_cold and ff_hot), and at ss_cold its clock did not start in the trim at all. Solver aids each moved one failure but not the others: a shunt of 1 pA/V or a femtofarad at every node, a larger gmin, a looser reltol, a shorter maximum step, more Newton iterations, a 74 fF capacitor on the comparator's first stage and a CLK buffer. Damping trap with ``xmu=0.4`` cured it but lowered RFIN by 3.9 dB, far outside R3. With CI's time in view, the landed oscillator is kept, and the carrier runs at xtrtol 1, the setting of the landed receiver runs. R16 stays open in ``signoff/pending``.
 
 Simulation
 ----------
@@ -169,7 +160,7 @@ Detector output capacitances (finding R11)
    From ``signoff extract signoff/afe.toml afe`` (build/extracted/afe.spice), summing every capacitor with DETP or DETN at one end by the net at the other, and leaving out the 4.01 fF between DETP and DETN: to VDD-side nets (VDD, PBL, MIDP, MIDN) DETP has 2.353 fF and DETN 2.203 fF, a difference of 0.150 fF; to every other net (VSS, DGF, GD, GR, NBF, the tails, DG and the DAC's switch nodes) DETP has 39.130 fF and DETN 39.080 fF, a difference of 0.050 fF. Both are within 0.2 fF. Counting the load resistors' body nets on the VDD side instead gives 0.146 and 0.054 fF.
 
 Integration step of the carrier (finding R3)
-   ``make rf-step`` runs bias, afe, comparator and the match at tt with -44 dBm from 0.5 us. With trapezoidal integration, reltol 1e-4 and trtol 1, the mean step on the carrier is 33.9 ps and RFIN is 35.5 mV peak (19.0 dB above the source's open-circuit voltage). At trtol 0.125 the step halves to 16.7 ps and RFIN moves by 0.07 dB. The small-signal AC gain at 750 MHz differs from the transient by 0.14 dB. Both are within 0.2 dB, so every deck that carries the carrier uses trap at trtol 1.
+   ``make rf-step`` now runs inside the receiver deck itself, with the correlator, bias, the extracted afe, the comparator and the oscillator, at tt with -44 dBm from 0.5 us, and takes RFIN's amplitude from its rms over 1.2 to 1.496 us. At ``xtrtol`` 1 the mean carrier step is 34.0 ps and RFIN is 36.5 mV peak (19.2 dB above the source's open-circuit voltage); halving the step moves RFIN by -0.04 dB, and the transient is 0.07 dB below AC. At ``xtrtol`` 2 (43.5 ps) the figures were -0.14 and -0.22 dB, so 2 misses the AC half of the check by 0.02 dB, and the carrier runs at 1. Earlier, on the schematic afe with the match for the schematic core, ``xtrtol`` 3 gave 50 ps, -0.15 and -0.23 dB, and 2 gave 43 ps, -0.11 and -0.18 dB.
 
-Cost of the receiver deck (finding R4)
-   The receiver deck holds 126 MOS devices (bias 8, afe 22, comparator with DAC 33, relaxosc 54, two kit buffers 8), 11 poly resistors and 24 MIM capacitors, with the correlator in Verilator. One carrier microsecond costs about 29,000 steps at about 3.5 Newton iterations each. A receiver run at tt took 39 CPU minutes alone and 50 to 57 minutes with seven others beside it on 8 cores; a false-wake run at -30 dBm took 25 minutes at tt and over 40 at ss_cold. A ripple run took about 45 CPU minutes. The sign-off run here spent 88 minutes on the specification table with its ripple runs stopped early, so a whole run is estimated at 95 to 105 minutes on 8 cores, against the plan's 45 and the specification's aim of 30. The oscillator's 54 devices, a third of the deck, are the first place to save.
+Cost of the receiver deck (findings R4 and R8)
+   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. CI took @CI_MIN@ minutes of wall time on 8 cores.

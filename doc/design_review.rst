@@ -105,6 +105,6 @@ The plan was reviewed before design by reading and calculation, against the spec
    * - R16
      - At a truncation tolerance of 3 the landed oscillator sent a CLK edge 40 ns after START, and at 5 its run latch dropped during the valid frame: its logic raced.
      - high
-     - Static, race-free oscillator logic with a defined idle state.
-     - ``make step-check``: the receiver's DATA, START, CLK, STOP and WAKE edges at the chosen step and at half of it (design notes); the ``oscillator_step`` bench.
+     - Static, race-free oscillator logic with a defined idle state. A redesign met the oscillator rows on its own benches but stopped the receiver deck at its clock edges, so the landed oscillator is kept and the fix is open (design notes).
+     - ``make step-check``: the receiver's DATA, START, CLK, STOP and WAKE edges at the chosen step and at half of it (design notes); the ``oscillator_step`` bench. Listed in ``signoff/pending``.
 

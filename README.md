@@ -19,32 +19,32 @@ The always-on path is a subthreshold NMOS square-law envelope detector with a ma
 
 ## Results
 
-Every figure is from the schematic with hand-estimated wire loads (no layout is drawn yet), from the run of `signoff run signoff/abbwake.toml` on 2026-12-20 and from `signoff sim` reruns of the receiver, false-wake and ripple benches at tt and ss_cold after the convergence aid of the design notes was added. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds.
+Every figure below is from the CI run of `.ci/run` on a clean clone on 2026-12-21 (`signoff run` of `signoff/abbwake.toml`, `signoff/afe.toml` and `signoff/crossings.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one.
 
-| Row | Limit | Result (schematic) | Status |
+| Row | Limit | Result (afe extracted) | Status |
 |---|---|---|---|
 | wake_typical | wake at -44 dBm, tt | woke, 87.9 us after PD release | met |
-| wake_every_corner | wake at every corner, 2 samples each | woke in 5 of 6 samples (tt 1 and 2, ss_cold 1, ff_hot 1 and 2); at ss_cold sample 2 the threshold search failed and gave no figure | open |
-| wake_latency | 100 us or less | 87.9 to 88.1 us in the five samples that ran | open |
-| powerdown_current | 100 nA or less | 0.35 nA (ss_cold) to 72 nA (ff_hot sample 2) in the five samples that ran | open |
-| always_on_current | 6 uA or less, tt | 3.24 uA | met |
-| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt and ff_hot; at ss_cold the threshold search aborted and gave no figure | open |
-| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt and ff_hot (`signoff sim signoff/abbwake.toml ripple --corner tt`, and `--corner ff_hot`); at ss_cold the threshold search aborted | open |
-| baseband_psrr | 40 dB or more, 1 kHz to 1 MHz, 5 samples | 40.5 dB worst (ff_hot sample 4) | met |
-| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % worst (ff_hot, 70 C, 1.08 V) | met |
-| oscillator_start | 0.25 to 0.75 UI | 0.52 to 0.53 UI | met |
+| wake_every_corner | wake at every corner, 2 samples each | woke at tt and both ff_hot samples (87.8 to 87.9 us); no figure at both ss_cold samples and tt sample 1 (the threshold trim failed while the bias was still settling) and at tt sample 2 (the oscillator ran in the idle-current window) | open |
+| wake_latency | 100 us or less | 87.8 to 87.9 us in the three runs that gave a figure | open |
+| powerdown_current | 100 nA or less | 4.3 nA (tt) to 78 nA (ff_hot sample 2) in the three runs that gave a figure | open |
+| always_on_current | 6 uA or less, tt | 4.00 uA | met |
+| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt and ff_hot; at ss_cold the trim found no clock edges and gave no figure | open |
+| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt and ff_hot; at ss_cold the trim found no clock edges and gave no figure | open |
+| baseband_psrr | 40 dB or more, 1 kHz to 1 MHz, 5 samples | 44.9 dB worst over 15 samples | met |
+| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % worst | met |
+| oscillator_start | 0.25 to 0.75 UI | 0.523 to 0.526 UI | met |
 | frequency_trim_step | 4 % or less | 2.80 % worst | met |
 | frequency_trim_down | 30 % or more | 31.0 % worst | met |
 | frequency_trim_up | 30 % or more | 85.9 % worst | met |
-| offset_sigma (stretch) | none | 118 mV at the comparator input, 30 samples at tt (8.6 mV at the detector) | printed |
-| threshold_reach (stretch) | none | 760 mV at the comparator input, worst corner (ff_hot), from `signoff sim signoff/abbwake.toml offset --samples 0` at each corner | printed |
-| threshold_trim_sigmas (goal) | 4 or more | 6.4 (reach over sigma, from the two rows above) | met |
-| logic_bench | no failure | 0 of 33 cases, Icarus and Verilator | met |
+| offset_sigma (stretch) | none | 112 mV at the comparator input, 30 samples at tt | printed |
+| threshold_reach (stretch) | none | 1186 mV at the comparator input, smaller side, worst corner | printed |
+| threshold_trim_sigmas (goal) | 4 or more | 10.6 (reach over sigma) | met |
+| logic_bench | no failure | 0 | met |
 | logic_reset | no unknown output | 0 | met |
 | model_agreement and stretch model rows | 1.5 dB | the model is not built | open |
 | flow rows | routed, no negative slack, 5 % derate | the flow script is not written | open |
 
-The receiver at tt trims THR to code 0 and FTRIM to code 31, and the threshold then sits at 0.43 of the '1' level (64 mV at the detector output). Open rows and unbuilt parts are listed in `signoff/pending`.
+The drawn core (`signoff/afe.toml`): SIGNOFF PASS, with zero DRC errors, an LVS match, 69 extracted MOS devices, every baseband tail keeping at least 580 mV (ss_cold), and the planted layout fault caught by LVS. The crossings (`signoff/crossings.toml`, ff at 1.08 V and 70 C, ss with bcs passives, ff with wcs passives): every row met (`make crossings`, SIGNOFF PASS). The slow corner's failures all come from the afe's bias settling in about 60 us after power-down release at ss, which the trims' 30 us wait does not cover (design notes). Open rows and unbuilt parts are listed in `signoff/pending`.
 
 ## Set-up and use
 
