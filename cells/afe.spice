@@ -16,7 +16,23 @@ xpbdiode PBL PBL VDD VDD sg13_lv_pmos w=3u l=4u m=4
 * 150 fF, holds PBL to VDD at high frequency
 xcpbl PBL VDD cap_cmim w=10u l=10u
 
-xdet VDD VSS RFIN NBF PD DETP DETN envdet
+* start-up timer
+* RAMP is cleared in power-down and charged by about 10 nA from the bleed bias after release,
+* so BOOST stays high for about 15 us while the filters are bypassed and the gate biases charge faster
+xrampsource RAMP PBL VDD VDD sg13_lv_pmos w=0.5u l=8u
+xrampclear RAMP PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* 0.3 pF
+xcramp RAMP VSS cap_cmim w=14u l=14u
+* long, so the slow ramp through the trip point draws little crowbar current
+xtripp BOOST RAMP VDD VDD sg13_lv_pmos w=0.3u l=2u
+xtripn BOOST RAMP VSS VSS sg13_lv_nmos w=0.3u l=2u
+
+* filter bypass while BOOST is high
+* no dc current flows in either resistor, so the nodes are already at their final voltages when it opens
+xbypassnb NB BOOST NBF VSS sg13_lv_nmos w=0.5u l=0.13u
+xbypassdac DG BOOST DGF VSS sg13_lv_nmos w=0.5u l=0.13u
+
+xdet VDD VSS RFIN NBF PD BOOST DETP DETN envdet
 xstage1 VDD VSS DETP DETN NBF PBL MIDP MIDN bbamp
 xstage2 VDD VSS MIDP MIDN NBF PBL OUTP OUTN bbamp
 
@@ -29,12 +45,15 @@ xdacpdiode DM DM VDD VDD sg13_lv_pmos w=1u l=4u
 xdacpsource DG DM VDD VDD sg13_lv_pmos w=1u l=4u
 * 150 fF, holds DM to VDD at high frequency
 xdaccapm DM VDD cap_cmim w=10u l=10u
+* four more sinks while BOOST is high, so the reference slews five times faster after release
+xdacsinkboost DM NB DBS VSS sg13_lv_nmos w=0.5u l=16u m=4
+xdacboost DBS BOOST VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 * 28 units of 1/16 um, about 2 nA per unit
 * thick oxide, so the diode sits near 0.5 V and its units match it at 0.9 V of drain
 xdacdiode DG DG VSS VSS sg13_hv_nmos w=28u l=16u
-* 0.6 pF, then 3.8 Mohm and 1 pF, filter reference-current ripple
+* 0.6 pF, then 0.28 Mohm and 1 pF, filter reference-current ripple together with the units' gates
 xdaccap DG VSS cap_cmim w=20u l=20u
-xdacres DG DGF VSS rhigh w=0.5u l=60u b=20
+xdacres DG DGF VSS rhigh w=0.5u l=15u b=5
 xdaccapf DGF VSS cap_cmim w=26u l=26u
 
 * design threshold
@@ -66,7 +85,7 @@ xsw5 S5 THR5 VSS VSS sg13_hv_nmos w=2u l=0.45u
 xsw6 S6 THR6 VSS VSS sg13_hv_nmos w=4u l=0.45u
 .ends afe
 
-.subckt envdet VDD VSS RF NB PD DETP DETN
+.subckt envdet VDD VSS RF NB PD BOOST DETP DETN
 
 * gate bias
 * about 50 nA, long so the share from NB stays small
@@ -81,6 +100,9 @@ xndiode GB GB VSS VSS sg13_lv_nmos w=6.6u l=2u
 xcpm PM VDD cap_cmim w=20u l=20u
 * 1.35 pF, filters reference-current ripple
 xcgb GB VSS cap_cmim w=30u l=30u
+* four more sinks while BOOST is high, so the gate bias slews five times faster after release
+xsinkboost PM NB GBS VSS sg13_lv_nmos w=0.5u l=16u m=4
+xgateboost GBS BOOST VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * coupling
 * 1.9 pF, keeps 95 % of the RF swing on the gate
@@ -90,6 +112,9 @@ xcrep VSS GR cap_cmim w=36u l=36u
 * 1 Mohm, gate isolation
 xrbdet GB GD VSS rhigh w=0.5u l=30u b=10
 xrbrep GB GR VSS rhigh w=0.5u l=30u b=10
+* isolation bypassed while BOOST is high, one switch on each gate so both carry the same load
+xbypassdet GB BOOST GD VSS sg13_lv_nmos w=0.3u l=0.13u
+xbypassrep GB BOOST GR VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * detector and replica
 * 0.25 uA, 32 um2 for offset, short and wide for low gate capacitance

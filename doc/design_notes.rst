@@ -34,7 +34,9 @@ RF match not realisable with 344 fF at RFIN
    A 254 fF tuning capacitor on chip brought RFIN to 344 fF in parallel with 493 kohm. With an inductor Q of 30, the input resistance of the match is then about 21 ohm at resonance, and S11 cannot reach -10 dB. The tuning capacitor was removed. The core presents 84 fF in parallel with 570 kohm at 750 MHz (an AC run of bias and afe made by hand at tt), and the off-chip match is 157.8 nH in series with a 200 fF shunt capacitor: 19.3 dB from the source's open-circuit voltage to RFIN and S11 of -12.5 dB by a calculation on those values, within 0.9 dB over a 15 % change of the core's capacitance. The '1' level rose with the higher RFIN swing, so the DAC's fixed current was raised from 16 to 28 units to keep the design threshold near 0.42 of the '1' level.
 
 Bias settled in about 60 us at ss after power-down release
-   At ss with wcs passives, trimmed at 1.2 V and 27 C, DATA rose 9 us after release while the threshold code was at its top, and the trim found no clock: the detector and the DAC carried almost no current for the first 20 us. NBF (3.8 Mohm into the tails' and bleed sink's gates) reached 0.26 V only 18 us after release, the detector's gate bias (1.35 pF plus the two 1.9 pF coupling networks, charged by about 40 nA) followed from 20 to 55 us, and the DAC reference was still rising at 60 us. The trims wait 30 us and the receiver's frame starts 50 us after release, so both fail at ss. At tt the receiver wakes, but the idle level of DETP minus DETN still falls by about 18 mV over the 100 us run (doc/receiver_tt.png), because the DAC reference behind 3.8 Mohm and 1 pF has not settled either. Not fixed yet: the bias filters want a start-up path (a switch across the filter resistors for the first microseconds after release, or smaller gate-bias capacitors), which changes the supply rejection and has to be checked against baseband_psrr again.
+   At ss with wcs passives, trimmed at 1.2 V and 27 C, DATA rose 9 us after release while the threshold code was at its top, and the trim found no clock: the detector and the DAC carried almost no current for the first 20 us. NBF (3.8 Mohm into the tails' and bleed sink's gates) reached 0.26 V only 18 us after release, the detector's gate bias (1.35 pF plus the two 1.9 pF coupling networks, charged by about 40 nA) followed from 20 to 55 us, and the DAC reference was still rising at 60 us. The trims wait 30 us and the receiver's frame starts 50 us after release, so both failed at ss. At tt the idle level of DETP minus DETN still fell by about 18 mV over the 100 us run, because the DAC reference behind 3.8 Mohm and the DAC's own gate capacitance had not settled either.
+
+   The afe now has a start-up path. A ramp capacitor, cleared in power-down and charged by about 10 nA from the bleed bias, holds BOOST high for 9 to 12 us after release (startup bench, schematic, ff_hot to ss_cold). While BOOST is high, switches bypass the NB filter, the DAC filter and both gate isolation resistors, and four extra sinks give the detector's gate bias and the DAC reference five times their current. No dc current flows in a bypassed resistor, so its nodes are at their final voltages when BOOST falls. The DAC filter resistor was cut from 3.4 Mohm to 0.28 Mohm (kit values at tt), because the DAC's own gate capacitance behind the larger resistor left a 30 us tail after the boost. In the startup bench on the schematic at ss_cold, the threshold is within 6 % of its final value 28 us after release and within 0.3 % after 48 us (it was 15 % of its final value at 48 us before), and the gate bias is within 0.5 mV at 48 us. The nominal supply margin of the psrr bench rose by 2.7 dB at every corner with these devices in place.
 
 Threshold DAC
 -------------

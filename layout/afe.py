@@ -78,9 +78,21 @@ def gate(span, edge, up=True):
     sign = 1 if up else -1
     box("GatPoly", x0, edge, x1, edge + sign * 0.62)
     y = edge + sign * 0.42
+    if x1 - x0 < 0.3:
+        box("GatPoly", center - 0.15, y - 0.15, center + 0.15, y + 0.15)
     square("Cont", center, y, 0.16)
     box("Metal1", center - 0.13, y - 0.18, center + 0.13, y + 0.18)
     return center, y
+
+
+def side_gate(strips, spans, edge, right=False):
+    x0, x1 = spans[0]
+    center = strips[-1] + 0.7 if right else strips[0] - 0.7
+    box("GatPoly", x0, edge - 1.0, x1, edge)
+    box("GatPoly", min(x0, center - 0.25), edge - 1.0, max(x1, center + 0.25), edge - 0.58)
+    square("Cont", center, edge - 0.79, 0.16)
+    box("Metal1", center - 0.13, edge - 0.97, center + 0.13, edge - 0.61)
+    return center, edge - 0.79
 
 
 def gate_bar(spans, edge, up=True):
@@ -94,7 +106,22 @@ def gate_bar(spans, edge, up=True):
 def rhigh(x, y, l, b):
     place("rhigh", x, y, w="0.5u", l=f"{l}u", b=b)
     width = (b + 1) * 0.5 + b * 0.18
-    return (x + 0.25, y - 0.28), (x + width - 0.25, y + l + 1.58)
+    # an odd number of bends brings the far end back to the bottom
+    far = y + l + 1.58 if b % 2 == 0 else y - 0.29
+    return (x + 0.25, y - 0.28), (x + width - 0.25, far)
+
+
+def stack(x, y, up):
+    # four single-finger devices in parallel, one above the other
+    rows = [y + k * 1.6 for k in range(4)]
+    for row in rows:
+        strips, spans = mos("nmos", x, row, 0.5, 16)
+        center, contact = gate(spans[0], row + 0.5 if up else row, up)
+    for strip in strips:
+        vwire("Metal1", strip, rows[0], rows[-1] + 0.5, 0.16)
+    first = rows[0] + 0.92 if up else rows[0] - 0.42
+    vwire("Metal1", center, first, contact, 0.26)
+    return strips, center
 
 
 def cmim(x, y, side):
@@ -200,6 +227,19 @@ hwire("Metal1", gb_det[0], gb_rep[0], gb_det[1])
 vwire("Metal3", gb_det[0], 16.0, gb_det[1])
 via(gb_det[0], gb_det[1], "Metal1", "Metal3")
 
+# isolation bypass switches, drawn alike above each resistor's gate end
+bypass_gates = []
+for gb_end, gate_end in [(gb_det, gd_end), (gb_rep, gr_end)]:
+    strips, spans = mos("nmos", gate_end[0] - 2.41, 68.6, 0.3, 0.13)
+    bypass_gates.append(gate(spans[0], 68.9))
+    vwire("Metal1", strips[1], gate_end[1], 68.6, 0.16)
+    hwire("Metal1", strips[1], gate_end[0], gate_end[1], 0.26)
+    via(strips[0], 68.75, "Metal1", "Metal4")
+    hwire("Metal4", gb_end[0], strips[0], 68.75)
+    vwire("Metal4", gb_end[0], gb_end[1], 68.75)
+    via(gb_end[0], gb_end[1], "Metal1", "Metal4")
+hwire("Metal1", bypass_gates[0][0], 72.9, bypass_gates[0][1])
+
 # load resistors
 detn_end, loads_det = rhigh(50.86, 93.5, 30, 10)
 detp_end, loads_rep = rhigh(59.9, 93.5, 30, 10)
@@ -223,8 +263,10 @@ box("GatPoly", header_gate[0][0], 125.9, 63.6, 126.3)
 square("Cont", 63.3, 126.1, 0.16)
 box("Metal1", 63.17, 125.92, 63.43, 126.28)
 via(63.3, 126.1)
-hwire("Metal2", 63.3, 69.5, 126.1)
+hwire("Metal2", 63.3, 73.3, 126.1)
 label("PD", "Metal2", 69.0, 126.1)
+via(73.3, 126.1, "Metal2", "Metal4")
+vwire("Metal4", 73.3, 27.5, 126.1)
 ntap(64.5, 127.0, 1, 4)
 vwire("Metal1", 65.0, 131.0, 135.0)
 via(65.0, 135.0)
@@ -258,11 +300,11 @@ hwire("Metal1", ndiode[0], gb_gate[0], gb_gate[1])
 vwire("Metal1", ndiode[0], 10.6, 16.0)
 via(ndiode[0], 16.0)
 
-box("NWell", 2.8, 18.8, 59.0, 26.2)
+box("NWell", 2.8, 18.8, 72.7, 26.2)
 mirror, mirror_gates = mos("pmos", 4, 20, 2, 4, 2)
 dac_mirror, dac_mirror_gates = mos("pmos", 24, 20, 2, 4, 2)
 pb_diode, pb_diode_gates = mos("pmos", 40, 20, 12, 4, 4)
-ntap(4, 24.5, 54, 1)
+ntap(4, 24.5, 68, 1)
 hwire("Metal1", 1.0, 4.5, 25.0)
 via(1.0, 25.0, "Metal1", "Metal3")
 hwire("Metal2", 1.0, pb_diode[3], 20.5)
@@ -321,7 +363,7 @@ via(82.0, 1.0, "Metal1", "Metal5")
 
 # nb filter and dac reference resistors
 nb_end, nbf_end = rhigh(89.5, 4.0, 60, 20)
-dg_end, dgf_end = rhigh(74.0, 4.0, 60, 20)
+dg_end, dgf_end = rhigh(74.0, 4.0, 15, 5)
 via(nb_sink[0], nb_sink[1])
 vwire("Metal2", nb_sink[0], 0.0, 8.5)
 label("NB", "Metal2", nb_sink[0], 0.5)
@@ -339,9 +381,108 @@ via(nbf_end[0], 91.42, "Metal2", "Metal3")
 via(dg_end[0], 17.5, "Metal2", "Metal3")
 vwire("Metal3", dg_end[0], dg_end[1], 17.5)
 via(dg_end[0], dg_end[1], "Metal1", "Metal3")
-vwire("Metal3", dgf_end[0], dgf_end[1], 76.5)
-via(dgf_end[0], dgf_end[1], "Metal1", "Metal3")
-via(dgf_end[0], 76.5, "Metal2", "Metal3")
+dgf_riser = 87.85
+vwire("Metal1", dgf_end[0], dgf_end[1], 6.5)
+hwire("Metal1", dgf_end[0], 79.65, 6.5, 0.16)
+via(79.65, 6.5)
+hwire("Metal2", 79.65, dgf_riser, 6.5)
+via(dgf_riser, 6.5, "Metal2", "Metal3")
+vwire("Metal3", dgf_riser, 6.5, 76.5)
+via(dgf_riser, 76.5, "Metal2", "Metal3")
+
+# filter bypass switches
+dac_bypass, dac_bypass_gate = mos("nmos", 79.5, 4.5, 0.5, 0.13)
+dac_bypass_boost = gate(dac_bypass_gate[0], 4.5, False)
+vwire("Metal1", dac_bypass[0], 5.0, 6.5, 0.16)
+vwire("Metal1", dac_bypass[1], 5.0, 17.5, 0.16)
+via(dac_bypass[1], 17.5)
+nb_bypass, nb_bypass_gate = mos("nmos", 82.5, 11.5, 0.5, 0.13)
+nb_bypass_boost = gate(nb_bypass_gate[0], 12.0)
+vwire("Metal1", nb_bypass[0], 8.5, 11.5, 0.16)
+via(nb_bypass[0], 8.5)
+vwire("Metal1", nb_bypass[1], 10.0, 11.5, 0.16)
+via(nb_bypass[1], 10.0)
+
+# boost sinks
+# the dac's below the two bias lines, the gate bias's above them
+dac_boost_sinks, dac_boost_gate = stack(48.6, 2.6, True)
+via(dac_boost_gate, 8.5)
+gate_boost_sinks, gate_boost_gate = stack(48.6, 10.6, False)
+via(gate_boost_gate, 10.0)
+hwire("Metal2", mirror[0], gate_boost_sinks[0], 12.4)
+via(mirror[0], 12.4)
+via(gate_boost_sinks[0], 12.4)
+hwire("Metal2", dac_mirror[0], 47.9, 14.0)
+via(dac_mirror[0], 14.0)
+via(47.9, 14.0, "Metal2", "Metal3")
+vwire("Metal3", 47.9, 5.0, 14.0)
+via(47.9, 5.0, "Metal1", "Metal3")
+hwire("Metal1", 47.9, dac_boost_sinks[0], 5.0, 0.16)
+
+# boost switches, thick oxide like the dac's
+box("ThickGateOx", 66.0, 2.7, 71.55, 5.3)
+boost_gates = []
+for x, sinks, y in [(67.2, dac_boost_sinks, 6.2), (70.0, gate_boost_sinks, 13.0)]:
+    strips, spans = mos("nmosHV", x, 4.2, 0.3, 0.45)
+    boost_gates.append(side_gate(strips, spans, 4.2))
+    vwire("Metal1", strips[0], 1.0, 4.2, 0.16)
+    vwire("Metal1", strips[1], 4.5, y, 0.16)
+    hwire("Metal1", sinks[1], strips[1], y, 0.16)
+
+# start-up timer
+# the pmos sit in the bias well, on its tie row
+ramp_source, ramp_source_gate = mos("pmos", 60.0, 22.6, 0.5, 8)
+trip_p, trip_p_gate = mos("pmos", 69.4, 22.6, 0.3, 2)
+trip_n, trip_n_gate = mos("nmos", 73.6, 22.6, 0.3, 2)
+ramp_clear, ramp_clear_gate = mos("nmos", 77.2, 22.6, 0.3, 0.13)
+pbl_gate = gate(ramp_source_gate[0], 22.6, False)
+vwire("Metal1", pbl_gate[0], 21.42, pbl_gate[1])
+via(pbl_gate[0], 21.42)
+for spans in [trip_p_gate, trip_n_gate]:
+    gate(spans[0], 22.6, False)
+pd_gate = side_gate(ramp_clear, ramp_clear_gate, 22.6, True)
+for x, y in [(ramp_source[1], 23.1), (ramp_clear[0], 22.9)]:
+    vwire("Metal1", x, 22.18, y, 0.16)
+hwire("Metal1", ramp_source[1], ramp_clear[0], 22.18, 0.26)
+for x, y in [(ramp_source[0], 23.1), (trip_p[0], 22.9)]:
+    vwire("Metal1", x, y, 24.6, 0.16)
+for x in [trip_p[1], trip_n[0]]:
+    vwire("Metal1", x, 22.9, 23.5, 0.16)
+hwire("Metal1", trip_p[1], trip_n[0], 23.5)
+ptap(74.0, 24.5, 6.0, 1.0)
+for x in [trip_n[1], ramp_clear[1]]:
+    vwire("Metal1", x, 22.9, 24.6, 0.16)
+vwire("Metal1", pd_gate[0], pd_gate[1], 22.9, 0.16)
+via(pd_gate[0], 22.9, "Metal1", "Metal4")
+vwire("Metal4", pd_gate[0], 22.9, 27.5)
+hwire("Metal4", 73.3, pd_gate[0], 27.5)
+
+# ramp capacitor
+cmim(74.5, 37.5, 14)
+box("TopMetal1", 75.0, 34.0, 76.64, 39.5)
+via(75.82, 35.0, "Metal2", "TopMetal1")
+vwire("Metal2", 75.82, 22.18, 35.0)
+via(75.82, 22.18)
+
+# timer ground, from the rail to the tie and the capacitor's bottom plate
+vwire("Metal3", 79.2, 1.0, 35.0)
+via(79.2, 1.0, "Metal1", "Metal3")
+via(79.2, 25.0, "Metal1", "Metal3")
+via(79.2, 35.0, "Metal3", "Metal5")
+box("Metal5", 78.89, 34.69, 79.51, 37.0)
+
+# boost line
+vwire("Metal3", 72.9, 2.5, 69.32)
+via(72.9, 23.5, "Metal1", "Metal3")
+via(72.9, 2.5, "Metal2", "Metal3")
+hwire("Metal2", boost_gates[0][0], nb_bypass_boost[0], 2.5)
+for x, y in boost_gates + [dac_bypass_boost]:
+    via(x, y)
+    vwire("Metal2", x, 2.5, y)
+via(nb_bypass_boost[0], 2.5, "Metal2", "Metal3")
+vwire("Metal3", nb_bypass_boost[0], 2.5, nb_bypass_boost[1])
+via(nb_bypass_boost[0], nb_bypass_boost[1], "Metal1", "Metal3")
+via(72.9, 69.32, "Metal1", "Metal3")
 
 # threshold dac
 # one column per source, top-aligned under the detector outputs, its switch below it
@@ -372,16 +513,13 @@ for index, (drain, width, gate_net, switch, switch_width) in enumerate(dac):
     switch_strips, switch_spans = mos("nmosHV", x + 15.55, 5.0, switch_width, 0.45)
     vwire("Metal1", switch_strips[1], 5.0 + switch_width, 74 - width, 0.16)
     vwire("Metal1", switch_strips[0], 1.0, 5.0, 0.16)
-    box("GatPoly", switch_spans[0][0], 4.0, switch_spans[0][1], 5.0)
-    box("GatPoly", x + 14.75, 4.0, switch_spans[0][1], 4.42)
-    square("Cont", x + 15.0, 4.21, 0.16)
-    box("Metal1", x + 14.87, 4.03, x + 15.13, 4.39)
+    contact, contact_y = side_gate(switch_strips, switch_spans, 5.0)
     if switch == "VSS":
-        vwire("Metal1", x + 15.0, 1.0, 4.21)
+        vwire("Metal1", contact, 1.0, contact_y)
     else:
-        via(x + 15.0, 4.21)
-        vwire("Metal2", x + 15.0, 0.0, 4.21)
-        label(switch, "Metal2", x + 15.0, 0.5)
+        via(contact, contact_y)
+        vwire("Metal2", contact, 0.0, contact_y)
+        label(switch, "Metal2", contact, 0.5)
 # detn stubs beside two detp taps
 # each stub adds about 0.8 fF to DETN's ground-side capacitance, and two balance DETP's
 for index in range(6, 8):
@@ -400,7 +538,7 @@ for index in [2, 5, 8]:
     via(106 + index * 18.68 - 1.0, 77.5, "Metal2", "Metal3")
 dgf_start = 106 + 18.68 + 8.34
 hwire("Metal1", dgf_start, 106 + 9 * 18.68 + 8.34, 74.42)
-hwire("Metal2", dgf_end[0], dgf_start, 76.5)
+hwire("Metal2", dgf_riser, dgf_start, 76.5)
 via(dgf_start, 76.5)
 vwire("Metal1", dgf_start, 74.42, 76.5)
 
