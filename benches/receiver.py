@@ -23,6 +23,10 @@ RF_XTRTOL = 1
 # the ripple run's check carries no carrier, so only the ripple's own edges need resolving
 BASEBAND_XTRTOL = 7
 
+# the trims carry no carrier, and gear carried the fine sweep of tt sample 1 through DATA and clock
+# edges where trap stopped with a timestep too small
+TRIM_METHOD = "gear"
+
 # trim timing: bias and the threshold reference settle, then DATA is forced high by the lowest
 # threshold so the clock runs two bits, then the threshold code climbs (and falls back) in steps
 SETTLE = 30e-6
@@ -138,9 +142,9 @@ def pin_list():
         " ".join(f"sig{i}" for i in range(40)) + "\n+ len40 tol0 tol1 tol2 wake data clk"
 
 
-def after_reset(temp, half_step):
-    """Lines that a reset undoes: the temperature, and the tighter tolerance of a half-step run."""
-    lines = [f"option temp={temp:g}"]
+def after_reset(temp, half_step, method="trap"):
+    """Lines that a reset undoes: the temperature, the method, and the tighter tolerance of a half-step run."""
+    lines = [f"option temp={temp:g}", f"option method={method}"]
     if half_step:
         # trap's step goes as the cube root of the error tolerance, so an eighth of reltol halves it
         lines.append(f"option reltol={HALF_STEP_RELTOL:g}")
@@ -265,7 +269,7 @@ def trim_control(half_step=False):
         f"alterparam thr_stride={COARSE_STRIDE}",
         f"alterparam thr_turn={STEPS}",
         "reset",
-        *after_reset(TRIM_TEMP, half_step),
+        *after_reset(TRIM_TEMP, half_step, TRIM_METHOD),
         f"save {saved}",
         f"tran 20n {coarse_stop:.9g} 0 100n",
         *clock_period("period_coarse"),
@@ -294,7 +298,7 @@ def trim_control(half_step=False):
         "alterparam thr_stride=1",
         f"alterparam thr_turn={FINE_TURN}",
         "reset",
-        *after_reset(TRIM_TEMP, half_step),
+        *after_reset(TRIM_TEMP, half_step, TRIM_METHOD),
         f"save {saved}",
         f"tran 20n {fine_stop:.9g} 0 100n",
         *clock_period("period_fine"),

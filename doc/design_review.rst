@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and calculation, against the specification and the plan alone. Each finding below is a case that fails the plan as first written, with its fix and the run that covers it. A second set of cases (S1 to S3) came from a later reading of the plan and the specification. Cases R8 to R16 came from reading the first landed receiver, rerunning its benches, and a reading of the revised plan.
+The plan was reviewed before design by reading and calculation, against the specification and the plan alone. Each finding below is a case that fails the plan as first written, with its fix and the run that covers it. A second set of cases (S1 to S3) came from a later reading of the plan and the specification. Cases R8 to R16 came from reading the first landed receiver, rerunning its benches, and a reading of the revised plan. Case S4 came from the receiver runs at ss_cold on the extracted afe.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design by reading and calculation, against the spec
      - A settling glitch after power-down release starts a frame, the first mismatch asserts STOP, and nothing but PD clears it, so the frame at 50 us is never checked.
      - high
      - The oscillator sends START on a rising DATA edge while idle; START clears the correlator's index, count and STOP, and the run latch is set-dominant while START lasts.
-     - Logic bench case ``aborted_then_valid``; in the receiver bench, the DATA pulse while the threshold settles after release starts a frame that is aborted at its fourth bit, and the frame at 50 us still wakes the part. The bench's own 1 us false start 20 us after release makes no DATA edge yet, because the threshold is still rising then.
+     - Logic bench case ``aborted_then_valid``; in the receiver bench, the 1 us false start 35 us after release starts a frame that the first-sample rule aborts, and the frame at 50 us still wakes the part (figure ``false_start_aborted``). The comparator now holds DATA low for about 20 us after release, so settling no longer pulses DATA (design notes).
    * - R2
      - Cascaded NMOS pairs with moderately inverted PMOS diode loads leave the second tail below 0 V at ss, 1.08 V, 0 C.
      - high
@@ -107,4 +107,8 @@ The plan was reviewed before design by reading and calculation, against the spec
      - high
      - Static, race-free oscillator logic with a defined idle state. A redesign met the oscillator rows on its own benches but stopped the receiver deck at its clock edges, so the landed oscillator is kept and the fix is open (design notes).
      - ``make step-check``: the receiver's DATA, START, CLK, STOP and WAKE edges at the chosen step and at half of it (design notes); the ``oscillator_step`` bench. Listed in ``signoff/pending``.
-
+   * - S4
+     - At ss, 1.08 V, 0 C, the afe's bias filters and gate-bias networks, charged by about 50 nA, took about 60 us to settle after power-down release, so the trims found no clock after their 30 us wait and a frame 50 us after release met an unsettled threshold.
+     - high
+     - A timer in afe holds BOOST for 9 to 12 us after release, bypassing the bias filters and giving the detector's gate bias and the DAC reference five times their current; the DAC filter resistor is cut to 0.28 Mohm (design notes).
+     - The project row ``threshold_settling`` (``startup`` bench, threshold within 5 % of its final value 48 us after release at every corner); every receiver-deck row at ss_cold.

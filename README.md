@@ -48,7 +48,7 @@ The drawn core (`signoff/afe.toml`): SIGNOFF PASS, with zero DRC errors, an LVS 
 
 ## Set-up and use
 
-The machine needs ngspice 45, Verilator 5, Icarus Verilog, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the PATH. `signoff` judges the design against the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not yet met are listed in `signoff/pending`.
+The machine needs ngspice 45, Verilator 5, Icarus Verilog, KLayout, Yosys and OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME`, and the sign-off tool `signoff` on the PATH. `signoff` judges the design against the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows not yet met are listed in `signoff/pending`.
 
 ```
 make receiver          # installs the Python packages, builds the correlator model and the layout, runs the nominal receiver at tt
@@ -82,6 +82,8 @@ A valid signature starts with '1' and has a rising edge at least every three bit
 | `cells/` | one SPICE file per block; `afe.spice` holds the drawn core with its detector and stage subcircuits, and `abbwake.spice` is the top level |
 | `layout/` | the KLayout script that draws `afe` |
 | `rtl/` | the correlator and its co-simulation wrapper |
+| `flow/` | the stock OpenROAD flow's settings, SDC and run script for the correlator |
+| `model/` | the Python model of detection and false-alarm probability |
 | `benches/` | ngspice decks and their Python drivers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the project's own measurements; inputs in `tests/cases/` |
