@@ -351,7 +351,8 @@ def check_control(case, corner_vdd, corner_temp, table, half_step=False):
         "reset",
         *after_reset(corner_temp, half_step),
         f"save {saved}",
-        f"tran 10n {case.stop:.9g} 0 100n",
+        # the waveforms are written on the print step after linearize, and a CLK pulse lasts about 2 ns
+        f"tran 0.5n {case.stop:.9g} 0 100n",
         "linearize",
         f"wrdata {table} {saved}",
         "echo thr_trim = $thr_trim",

@@ -18,7 +18,7 @@ xcpbl PBL VDD cap_cmim w=10u l=10u
 
 * start-up timer
 * RAMP is cleared in power-down and charged by about 10 nA from the bleed bias after release,
-* so BOOST stays high for about 15 us while the filters are bypassed and the gate biases charge faster
+* so BOOST stays high for 9 to 12 us while the filters are bypassed and the gate biases charge faster
 xrampsource RAMP PBL VDD VDD sg13_lv_pmos w=0.5u l=8u
 xrampclear RAMP PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * 0.3 pF

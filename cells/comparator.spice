@@ -13,7 +13,7 @@ xmirrory Y X VDD VDD sg13_lv_pmos w=1u l=2u
 
 * start-up hold
 * HOLD sits a threshold below VDD in power-down and about 19 nA from NB discharges it after release,
-* so Y is held low and DATA stays low for about 15 us while the afe's bias and threshold settle.
+* so Y is held low and DATA stays low for about 20 us while the afe's bias and threshold settle.
 * without it N2 floats in power-down, and DATA pulsed at release in some receiver runs at ss_cold
 xholdset VDD PD HOLD VSS sg13_lv_nmos w=0.3u l=0.13u
 xholdsink HOLD NB VSS VSS sg13_lv_nmos w=0.3u l=16u

@@ -1,47 +1,476 @@
 abbwake datasheet
 =================
 
-abbwake is a wake-up receiver macro for IHP SG13G2. It detects a 750 MHz on-off-keyed signal at 200 kb/s from a 50 ohm antenna through an off-chip L-match, slices it against a trimmed threshold, clocks the bits with a data-locked oscillator and asserts WAKE when the 8-bit or 40-bit signature on SIG arrives with no more than TOL bit errors. The detector, threshold DAC and baseband stages are drawn (cell ``afe``, 312.5 x 135.6 um) and every figure below is simulated with that cell extracted, unless it says schematic.
+abbwake is a wake-up receiver hard macro for IHP SG13G2. It receives a 750 MHz on-off-keyed signal at 200 kb/s from a 50 ohm antenna through an off-chip L-match and asserts WAKE when an 8-bit or 40-bit signature arrives with no more than TOL bit errors. Its main figure is a correct wake at -44 dBm of available power from the 50 ohm source. It shares the sensor chip's 1.2 V logic supply, and each analog block is differential or referred to a replica.
+
+The always-on path is a subthreshold NMOS square-law envelope detector with a matched replica, two weak-inversion baseband stages with diode-connected PMOS loads, and a continuous-time comparator. A 7-bit threshold DAC injects an IREF-derived current at the detector outputs, which refers threshold, offset and signal to one node and takes the baseband gain out of their ratio. A relaxation oscillator makes the bit clock. It starts on the first rising DATA edge of a frame and realigns on every later one, so it runs only while a signature is checked. The signature correlator is SystemVerilog. One reference current (IREF) biases all blocks.
+
+The detector, the threshold DAC, both baseband stages and their bias filters form the drawn core ``afe``. The comparator, the bias cell and the oscillator are schematics, and the correlator is synthesised logic. The RF match is outside the macro.
+
+.. code-block:: text
+
+              +------------------------- afe (drawn) --------------------------+
+    50 ohm    |  +--------+ DETP/DETN +-------+ MIDP/N +-------+               | BBP/BBN +------------+ DATA
+    source ---+--| envdet |-----------| bbamp |--------| bbamp |---------------+---------| comparator |----+-----------+
+    L-match   |  | + rep. |<--+       +-------+        +-------+               |         +------------+    |           |
+    (off chip)|  +--------+   |  threshold DAC <-- THR[6:0]    start-up timer  |                           v           v
+              +---------------+------------------------------------------------+                     +----------+ START +------------+
+    IREF ---> bias (feeds all blocks, PD turns it off)                                                | relaxosc |------>| correlator |--> WAKE
+    PD -----> bias, afe, comparator, relaxosc, correlator                                      STOP ->| FTRIM    |  CLK  | SIG LEN40  |
+                                                                                                      +----------+------>| TOL PD     |
+                                                                                                                         +------------+
+
+Ports
+-----
+
+The ports of the ``abbwake`` subcircuit are listed below. Static inputs are logic levels of the VDD domain. The testbenches drive each of them from a logic level through 10 kohm, and change THR and FTRIM only during the trims.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 16 61
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDD
+     - supply
+     - 1.2 V
+     - Supply of all blocks, shared with the sensor chip's logic.
+   * - VSS
+     - supply
+     - ground
+     - Ground and substrate tie.
+   * - RFIN
+     - input
+     - RF, 750 MHz
+     - Signal from the off-chip L-match. It reaches the detector's gate through an on-chip coupling capacitor and has no DC path inside the macro.
+   * - IREF
+     - input
+     - analog current
+     - Reference current of 1 uA, sunk by the macro into a diode-connected NMOS that stays on in power-down.
+   * - PD
+     - input
+     - VDD logic
+     - Power-down, active high. It turns off the bias mirrors, holds DATA low, clears the oscillator and resets the correlator asynchronously.
+   * - THR[6:0]
+     - input
+     - VDD logic, static
+     - Threshold trim in two's complement, -64 to 63. Code 0 is the design threshold, and a positive code raises the threshold.
+   * - FTRIM[5:0]
+     - input
+     - VDD logic, static
+     - Oscillator frequency trim, 0 to 63. Code 32 is untrimmed, and a higher code lowers the frequency.
+   * - SIG[39:0]
+     - input
+     - VDD logic, static
+     - Signature. SIG[0] is compared with the first received bit. The 8-bit mode uses SIG[7:0].
+   * - LEN40
+     - input
+     - VDD logic, static
+     - Signature length, 0 for 8 bits and 1 for 40 bits.
+   * - TOL[2:0]
+     - input
+     - VDD logic, static
+     - Number of bit errors tolerated in a frame, 0 to 7.
+   * - WAKE
+     - output
+     - VDD logic
+     - Asserted on a matching frame and held until PD is asserted.
+   * - DATA
+     - output
+     - VDD logic
+     - Comparator output, for test. It also starts and realigns the oscillator and feeds the correlator.
+   * - CLK
+     - output
+     - VDD logic
+     - Bit clock, for test. Its rising edge samples DATA near the middle of each bit.
+
+WAKE was simulated with 10 fF of load. DATA and CLK were simulated with only the oscillator and the correlator as load, and a chip-level load on either needs a buffer.
+
+Supply and reference current
+----------------------------
+
+VDD is 1.08 to 1.32 V and the junction temperature 0 to 70 C. The receiver testbenches feed VDD through 1 ohm, and the ripple testbench adds the specification's ripple (a 30 mV, 10 MHz square wave with 1 ns edges).
+
+IREF is a 1 uA current that the chip's reference drives into the pin and the macro sinks to VSS. The testbenches model its source as 1 uA in parallel with 10 Mohm and 1 pF to VDD, and no other source impedance or current was simulated. Current ripple on IREF above about 40 kHz is filtered inside the afe.
+
+PD must be asserted while VDD ramps up. The oscillator's run latch has no defined state at a bare power-up, and PD clears it.
 
 Operation
 ---------
 
-After PD is released, bias and baseband settle within about 10 us, and the threshold DAC's filtered reference within about 25 us. While the threshold rises, DATA can pulse once, and the correlator aborts the frame that this pulse starts. A frame is received from 30 us after release. The first rising DATA edge of a frame starts the oscillator, which sends START to the correlator and raises CLK in the middle of each bit. Every later rising DATA edge realigns the clock. The correlator compares each sample with SIG, first bit with SIG[0], and asserts STOP when the mismatch count exceeds TOL, when the first sample of a frame is 0, or when the frame ends. STOP halts the oscillator until the next rising DATA edge. WAKE is asserted at the end of a frame whose count is within TOL and is held until PD is asserted.
+Power-down release
+^^^^^^^^^^^^^^^^^^
 
-Both trims are set once per part at 1.2 V and 27 C, the way a tester sets them: PD is released with no RF, and only the trim pins change while DATA and CLK are watched. After 30 us of settling, THR is set to -64, which holds DATA high, so the clock runs two bits and its period is measured at FTRIM 32. THR then climbs in steps of 4 codes, each held 1.5 us with DATA strobed at its end, until DATA falls; a fine sweep climbs one code at a time from 10 codes below that point and falls back, and THR is set to the mean of the code at which DATA fell and the code at which it rose again, plus 14. Each code moves the threshold by about 1.7 mV at the detector output at tt. FTRIM is predicted from the measured period, since the ramp capacitance is proportional to 36 units plus the code, and the prediction is checked by one more period in the fine sweep; a higher code lowers the frequency.
+PD is released with the static pins already set. The bias mirrors turn on at once. A start-up timer in the afe then holds its BOOST node high for 8.9 to 12.1 us after release (run S below). A ramp capacitor, cleared in power-down and charged from an IREF-derived current, sets that time. While BOOST is high, switches bypass the bias filter on NB, the DAC reference filter and both detector gate-isolation resistors, and extra sinks give the detector's gate bias and the DAC reference five times their current. No DC current flows through a bypassed resistor, and the filtered nodes are at their final voltages when BOOST falls. The comparator holds DATA low in power-down and for a time after release that a 1 pF node, discharged by an IREF-derived current, sets.
+
+The threshold at the detector outputs is within 0.25 % of its final value 48 us after release at each corner, without mismatch (row threshold_settling, run S). A frame that starts 50 us or more after release is received. The receiver testbench sends its frame at 50 us, and WAKE follows 88.0 us after release at tt (run R). With the start-up path, this is shown at tt only. Run CI showed it at tt and ff_hot for the design before the start-up path.
+
+DATA can still pulse once while the bias settles. Such a pulse starts the oscillator and a frame, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release. In run R the burst raised DATA and START, and STOP ended the frame at its first sample 2.6 us later. The testbench's own figure for this check (false_start_aborted) read 0 in that run, because the CLK pulse that sampled the burst was shorter than the 10 ns grid of its saved waveform.
+
+Frame reception
+^^^^^^^^^^^^^^^
+
+A frame is the signature sent first bit first, each '1' as one bit (5 us) of carrier. A valid signature starts with '1' and has a rising edge at least every three bits, which realigns the oscillator often enough. The testbenches use 10010010, that is SIG[7:0] = 8'b01001001.
+
+The first rising DATA edge of a frame starts the oscillator, which sends a 30 ns START pulse to the correlator. START clears the correlator's bit index, its mismatch count and STOP. Each rising CLK edge samples DATA and compares it with the next signature bit, from SIG[0] on. The correlator asserts STOP when the first sample is 0, when the mismatch count exceeds TOL, or when the last bit (8 or 40) has been sampled. WAKE is asserted at the last bit's sampling edge if the count is then within TOL, and it stays high until PD is asserted. STOP halts the oscillator until the next rising DATA edge, which starts a new frame.
+
+Bit clock
+^^^^^^^^^
+
+The oscillator draws no bias current while idle. A rising DATA edge sets its run latch. A copy of IREF then charges a MIM ramp capacitor from VSS, and a comparator trips when the ramp reaches a reference voltage that another copy of IREF makes across a series rsil and rhigh resistor, whose temperature coefficients cancel. Each trip resets the ramp and toggles a divider. The ramp period is half a bit, and CLK rises in the middle of each bit, and the first rising CLK edge comes 0.52 UI after the starting DATA edge (row oscillator_start). Every later rising DATA edge resets the ramp and the divider, which realigns the sampling instant to the data. STOP clears the run latch, and PD clears the latch and the divider.
+
+Trims
+-----
+
+THR and FTRIM are set once per part at 1.2 V and 27 C, with PD released and no RF input. The procedure below changes only the trim pins and decides on DATA and CLK alone. The receiver testbench follows it in transients of the whole receiver, and each of its two passes starts from a fresh power-down release.
+
+1. Release PD with FTRIM = 32, TOL = 0 and THR = 63, which holds DATA low. Wait 30 us.
+2. Set THR to -64, which makes DATA rise. The oscillator starts, and the correlator stops it at the first signature bit that is 0, within three bits. Measure the period T between the first two rising CLK edges, which must come within 12 us.
+3. Compute FTRIM = round((36 + 32) x 5 us / T - 36), limited to 0 to 63. The ramp capacitance is proportional to 36 units plus the code.
+4. Raise THR from -64 in steps of 4 codes, each held 1.5 us, and strobe DATA 50 ns before the end of each step. Note the first code at which DATA is low.
+5. Assert PD, release it again with the computed FTRIM, and repeat steps 1 and 2. The period measured there checks the prediction.
+6. Starting 10 codes below the code noted in step 4, raise THR one code every 1.5 us for 14 codes, then lower it one code at a time, strobing DATA as before. Note the first code at which DATA is low on the way up and the first code at which DATA is high again on the way down.
+7. Set THR to the mean of those two codes plus 14, rounded and limited to -64 to 63.
+
+The mean of the two codes cancels the comparator's hysteresis and is the code at which the threshold cancels the offset with no RF. The 14 codes added restore the design threshold, which code 0 carries as 14 DAC units into DETP. In run R at tt the search gave THR = 1 and FTRIM = 32, and the period at FTRIM 32 was 0.67 % from 5 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 35 35
+
+   * - Trim
+     - Codes
+     - Step
+     - Range
+   * - THR
+     - -64 to 63, two's complement, 0 is the design threshold
+     - 0.94 mV at the detector output at the crossing code, tt (run R)
+     - 1186 mV or more at the comparator input on the smaller side, 10.6 times the offset's sigma (CI)
+   * - FTRIM
+     - 0 to 63, 32 is untrimmed
+     - 2.80 % or less against the next lower code (CI)
+     - 31.0 % or more down and 85.9 % or more up from code 32 (CI)
 
 RF match
 --------
 
-The match is outside the macro. With afe extracted, the core presents 102.7 fF in parallel with 554 kohm at RFIN at 750 MHz at tt (``signoff sim signoff/abbwake.toml rfin --corner tt``); the schematic alone gives 78.4 fF. To retune the match for another core capacitance, keep the inductor and make the shunt capacitor 284 fF minus the core's capacitance.
+The match is an L-match outside the macro: a series inductor from the 50 ohm antenna to RFIN and a shunt capacitor from RFIN to ground. It was tuned at tt for the 102.7 fF that the extracted core presented at RFIN before its start-up path was added, and the same values are used at all corners. The losses are modelled as series resistors set by each component's Q at 750 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Element
      - Value
-     - Loss at 750 MHz
-   * - series inductor, source to RFIN
+     - Q at 750 MHz
+     - Series loss
+   * - inductor, antenna to RFIN
      - 157.8 nH
-     - Q = 30
-   * - shunt capacitor at RFIN
+     - 30
+     - 24.8 ohm
+   * - capacitor, RFIN to ground
      - 181 fF
-     - Q = 100
+     - 100
+     - 11.7 ohm
 
-At tt, with afe extracted, the transient gain from the source's open-circuit voltage to RFIN is 19.2 dB at xtrtol 1 (``make rf-step``, run in the receiver deck), so -44 dBm available gives 36.5 mV peak at RFIN.
+The core now presents 105.5 fF in parallel with 533 kohm at RFIN at tt, and 103.6 to 109.9 fF over the corners (run I). With these values at tt, an AC run gives 19.3 dB of voltage gain from the source's open-circuit voltage to RFIN and an S11 of -12.2 dB at 750 MHz (run D). In the transients of run D, RFIN reaches 32.4 mV peak at -45 dBm, 19.2 dB above the source's open-circuit voltage of 3.56 mV, and 156 mV at -30 dBm, 17.8 dB above 20 mV.
 
-Results
--------
+To retune the match for another core, the rfin testbench (``signoff sim signoff/abbwake.toml rfin --corner tt``) gives the capacitance and parallel resistance at RFIN. The inductor is kept, and the shunt capacitor is made about 284 fF minus the core's capacitance, so that the total at RFIN still resonates with 157.8 nH at 750 MHz. The new value goes into the match model that the testbenches include, and the AC lines of the detector_curve testbench then give the new gain and S11. For the present core this rule gives 178.5 fF.
 
-The results table, with the run behind each figure, is in the README. In the receiver runs of CI's ``signoff run signoff/abbwake.toml`` (afe extracted), the receiver at tt draws 4.00 uA from VDD while idle and 4.3 nA in power-down; at ff_hot, 1.32 V, 70 C the power-down current is 76 to 78 nA over the two mismatch samples. At ss_cold no receiver run gave a figure, because the afe's bias settles in about 60 us after power-down release there (see the design notes).
+Electrical characteristics
+--------------------------
+
+Each figure below names the run that made it. Minimum and maximum are taken over the corners and mismatch samples that the run holds, and typical is at tt. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs). Every run that holds the afe has it extracted from its layout. The comparator, bias and oscillator are schematics, and the receiver runs co-simulate the correlator from its RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Run
+     - Command and design
+   * - CI
+     - The CI run of commit d7ad78c, ``signoff run`` of the configurations ``abbwake``, ``afe`` and ``crossings``, with up to 30 mismatch samples a row. This design predates the afe's start-up path and the comparator's start-up hold.
+   * - R
+     - ``make curves-receiver`` (receiver testbench at tt, no mismatch sample) on commit 9e903e8, which has the afe's start-up path but not the comparator's start-up hold.
+   * - D
+     - ``make curves-detector`` (detector_curve testbench at tt, threshold code 0) on commit ec2456b.
+   * - S
+     - ``signoff sim signoff/abbwake.toml startup --corner tt,ss_cold,ff_hot --samples 0`` on commit ec2456b.
+   * - I
+     - ``signoff sim signoff/abbwake.toml rfin --corner tt,ss_cold,ff_hot`` on commit ec2456b.
+   * - O
+     - ``make curves-clock`` (oscillator testbench at tt, 1.08, 1.2 and 1.32 V, 0, 27 and 70 C) on commit ec2456b.
+   * - F
+     - ``make curves-trim`` (frequency_trim testbench at tt) on commit ec2456b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 28 8 8 8 6 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Always-on supply current
+     - PD released, no RF, oscillator idle
+     -
+     - 4.00
+     -
+     - uA
+     - CI
+   * - Always-on supply current
+     - as above
+     -
+     - 4.05
+     -
+     - uA
+     - R
+   * - Power-down current
+     - PD high, tt and both ff_hot samples
+     - 4.3
+     - 4.3
+     - 78
+     - nA
+     - CI
+   * - Power-down current
+     - PD high
+     -
+     - 5.2
+     -
+     - nA
+     - R
+   * - BOOST time after PD release
+     - no RF, code 0
+     - 8.9
+     - 10.6
+     - 12.1
+     - us
+     - S
+   * - Threshold error 48 us after PD release
+     - against its final value, no RF, code 0
+     - 0.11
+     - 0.21
+     - 0.25
+     - %
+     - S
+   * - Wake time after PD release
+     - frame from 50 us at -44 dBm, tt and both ff_hot samples
+     - 87.8
+     - 87.9
+     - 87.9
+     - us
+     - CI
+   * - Wake time after PD release
+     - as above
+     -
+     - 88.0
+     -
+     - us
+     - R
+   * - RFIN capacitance
+     - 750 MHz, PD released
+     - 103.6
+     - 105.5
+     - 109.9
+     - fF
+     - I
+   * - RFIN parallel resistance
+     - 750 MHz, PD released
+     - 449
+     - 533
+     - 582
+     - kohm
+     - I
+   * - Match gain, source open-circuit voltage to RFIN
+     - 750 MHz, AC
+     -
+     - 19.3
+     -
+     - dB
+     - D
+   * - S11 at the antenna
+     - 750 MHz, AC
+     -
+     - -12.2
+     -
+     - dB
+     - D
+   * - Detector '1' level (DETP - DETN)
+     - -45 dBm, code 0
+     -
+     - 53.1
+     -
+     - mV
+     - D
+   * - Detector '1' level (DETP - DETN)
+     - -44 dBm, in the frame after trim
+     -
+     - 68.2
+     -
+     - mV
+     - R
+   * - Threshold to '1' level ratio
+     - -44 dBm, after trim, as the testbench estimates it
+     -
+     - 0.20
+     -
+     -
+     - R
+   * - Baseband supply rejection margin
+     - 1 kHz to 1 MHz, 5 samples a corner
+     - 44.9
+     -
+     -
+     - dB
+     - CI
+   * - Offset before trim, one sigma
+     - at the comparator input, 30 samples at tt
+     -
+     - 112
+     -
+     - mV
+     - CI
+   * - Baseband tail headroom
+     - drain-source voltage of each tail, no RF
+     - 580
+     -
+     -
+     - mV
+     - CI
+   * - Bit clock error after trim
+     - 1.08 to 1.32 V, 0 to 70 C
+     -
+     -
+     - 1.56
+     - %
+     - CI
+   * - Bit clock frequency after trim
+     - 1.08 to 1.32 V, 0 to 70 C
+     - 197.9
+     - 198.8
+     - 198.8
+     - kHz
+     - O
+   * - First CLK edge after the starting DATA edge
+     - three corners
+     - 0.523
+     -
+     - 0.526
+     - UI
+     - CI
+   * - FTRIM step
+     - largest, 1.2 V, 27 C and the corner's own conditions
+     -
+     - 2.70
+     - 2.80
+     - %
+     - CI, F (typ)
+   * - FTRIM reach below code 32
+     - as above
+     - 31.0
+     - 31.2
+     -
+     - %
+     - CI, F (typ)
+   * - FTRIM reach above code 32
+     - as above
+     - 85.9
+     - 86.9
+     -
+     - %
+     - CI, F (typ)
+
+The threshold ratio is the testbench's estimate: the 14.5 codes between the balance point and the trimmed code, times the single step at the crossing code, over the '1' level. The DAC's binary weights are uneven (design notes, section Threshold DAC), and the step at the crossing code of run R is smaller than the mean step, which makes the estimate low.
+
+In run CI the receiver woke at tt and at both ff_hot samples, gave no false wake on the two-bit-wrong sequence at -30 dBm, and showed no wake and no DATA edge under the supply ripple, at tt and ff_hot. At ss_cold the trims of that design found no clock, because the afe's bias then took about 60 us to settle, and no receiver figure exists there. The running supply current of the oscillator and correlator, the receiver, false-wake and ripple figures at ss_cold and in the mismatch samples with the start-up path, the DRC and LVS of the afe with its start-up path, the model's rows, and the correlator's timing slack are not yet measured in a run named here.
 
 Curves
 ------
 
-.. figure:: receiver_tt.png
+.. figure:: detector_tt.png
 
-   Receiver at tt, afe extracted. The 1 us false start 35 us after release starts a frame that the correlator aborts, and the frame 10010010 at -44 dBm from 52 us wakes the part 87.9 us after release. The idle level of DETP minus DETN still falls through the whole run, because the threshold DAC's filtered reference has not settled (see the design notes). Generated by ``python3 doc/plots.py`` from the receiver run of CI's ``signoff run signoff/abbwake.toml``.
+   Detector '1' level (DETP minus DETN, the level with carrier less the idle level) against available power at the antenna, at tt with threshold code 0, through the match. The dashed line is the square law through the lowest point, and the vertical line marks -44 dBm. Each level is the mean over 2 to 2.5 us after the carrier starts. Run D, afe extracted.
+
+.. figure:: detection_model.png
+
+   Frame detection probability against available power with TOL = 0, for the 40-bit (solid) and 8-bit (dashed) signature at each corner. The lines mark -50 dBm and 0.99. Model, from ``make sweep`` with its block runs of the extracted afe at each corner, plotted by ``make curves-model``.
+
+.. figure:: bit_clock_tt.png
+
+   Bit clock frequency after trim at 1.2 V and 27 C, against supply at 0, 27 and 70 C, at tt. The trim chose FTRIM 32, the code nearest 200 kHz at 1.2 V and 27 C. Run O, schematic oscillator and bias.
 
 .. figure:: frequency_trim_tt.png
 
-   Bit clock frequency against FTRIM code at tt, 1.2 V, 27 C, at the codes where each bit first turns on and their neighbours. Generated by ``python3 doc/plots.py`` from the frequency_trim run of the same CI run.
+   Bit clock frequency against FTRIM code at tt, 1.2 V, 27 C, at the codes where each bit first turns on, their neighbours and both ends. Run F, schematic oscillator and bias.
+
+.. figure:: receiver_tt.png
+
+   Receiver at tt after trim. The 1 us false start 35 us after PD release starts a frame that the correlator aborts at its first sample, and the frame 10010010 at -44 dBm from 50 us wakes the part 88.0 us after release. The idle level of DETP minus DETN is within 1.2 mV of its final value from 30 us after release and within 0.2 mV from 45 us. Run R, afe extracted.
+
+Stability and start-up
+----------------------
+
+No block contains a feedback amplifier. All bias currents are mirrors of IREF, each baseband stage sets its output common mode with diode-connected loads, and the comparator is an open-loop stage whose only feedback is the local positive feedback of its hysteresis. No block is self-biased, and nothing can settle in a zero-current state while IREF flows. The one start-up that must be shown is the oscillator's start on the first rising DATA edge (row oscillator_start), and no other stability or start-up row applies.
+
+The afe's start-up timer is a timed bypass, not a self-biased start-up. Its ramp capacitor is cleared in power-down and charged from the IREF-derived bleed bias, so BOOST falls a set time after release and has no second stable state. The comparator's start-up hold works the same way, with its node charged in power-down and discharged from NB after release.
+
+Layout
+------
+
+The drawn core ``afe`` measures 312.53 x 135.65 um. ``make layout`` draws it with a KLayout script that places the kit's PCells at fixed coordinates and draws the wires as rectangles and vias. The GDS is built into build/gds/afe.gds and is not committed. The comparator, the bias cell and the oscillator have no layout yet, the correlator goes through the kit's stock OpenROAD flow, and the macro's top level is not drawn.
+
+Signal flows from RFIN at the left edge through the coupling capacitors and the detector pair to the two baseband stages along the top and to OUTP and OUTN at the right edge. The threshold DAC's bit sources fill the lower right, with their switches and THR pins along the bottom edge. The detector pair and each stage's input pair are common-centroid with dummies, the load and gate-bias resistors are side-by-side pairs, and DETP and DETN run as a symmetric pair between VSS shields. A substrate ring surrounds the detector and each stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Label at (um)
+     - Place
+   * - RFIN
+     - TopMetal1
+     - 1.0, 114.0
+     - left edge
+   * - VSS
+     - Metal1
+     - 150.0, 0.9
+     - rail along the bottom edge
+   * - VDD
+     - Metal2
+     - 150.0, 135.0
+     - rail along the top edge
+   * - NB
+     - Metal2
+     - 32.34, 0.5
+     - bottom edge
+   * - THR0 to THR5
+     - Metal2
+     - 195.72 to 289.12 in steps of 18.68, 0.5
+     - bottom edge
+   * - THR6
+     - Metal2
+     - 139.68, 0.5
+     - bottom edge
+   * - PD
+     - Metal2
+     - 69.0, 126.1
+     - inside, below the VDD rail
+   * - DETP, DETN
+     - Metal2
+     - 75.0, 79.6 and 75.0, 84.4
+     - inside, for probing
+   * - OUTP, OUTN
+     - Metal2
+     - 311.5, 101.7 and 311.5, 102.5
+     - right edge
+
+Extraction is of capacitance only. The extracted afe of run D holds 87 MOS devices. In run CI the afe, before its start-up path was drawn, had zero DRC errors, an LVS match and 69 extracted MOS devices, and each baseband tail kept at least 580 mV at ss_cold.
+
+.. figure:: afe_layout.png
+
+   The afe core, drawn from build/gds/afe.gds by ``make curves-layout``.
