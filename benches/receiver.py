@@ -252,22 +252,6 @@ def clock_period(name):
     ]
 
 
-def trim_transient(stop):
-    """A trim transient, run once more with the other method if it stopped early."""
-    # the landed oscillator's edges (design review R16) can stop either method with a timestep too
-    # small, in different runs, and the trims carry no carrier, so either method serves
-    return [
-        f"tran 20n {stop:.9g} 0 100n",
-        "let reached = time[length(time) - 1]",
-        f"if reached lt {stop - 1e-9:.9g}",
-        "  echo trim_retry = 1",
-        "  option method=trap",
-        f"  tran 20n {stop:.9g} 0 100n",
-        f"  option method={TRIM_METHOD}",
-        "end",
-    ]
-
-
 def trim_control(half_step=False):
     """Both trims at 1.2 V and 27 C, from transients after power-down release with no RF."""
     sweep = RELEASE + SETTLE + FREE_RUN
@@ -287,7 +271,7 @@ def trim_control(half_step=False):
         "reset",
         *after_reset(TRIM_TEMP, half_step, TRIM_METHOD),
         f"save {saved}",
-        *trim_transient(coarse_stop),
+        f"tran 20n {coarse_stop:.9g} 0 100n",
         *clock_period("period_coarse"),
         *strobe_loop(-1, -1, "strobe lt 0.6", "low_before"),
         "if low_before ge 0",
@@ -316,7 +300,7 @@ def trim_control(half_step=False):
         "reset",
         *after_reset(TRIM_TEMP, half_step, TRIM_METHOD),
         f"save {saved}",
-        *trim_transient(fine_stop),
+        f"tran 20n {fine_stop:.9g} 0 100n",
         *clock_period("period_fine"),
         *strobe_loop(-1, -1, "strobe lt 0.6", "high_before"),
         "if high_before ge 0",
@@ -463,7 +447,6 @@ def figures(case, table, values, corner_vdd):
             raise MeasurementError("the '1' level does not rise above the idle level")
         result["one_level_mv"] = (one - idle) * 1e3
         result["threshold_ratio"] = threshold / (one - idle)
-    result["trim_retry"] = int(values.get("trim_retry", 0))
     result["thr_code"] = values["thr_trim"]
     result["thr_step_mv"] = values["thr_step_mv"]
     result["ftrim_code"] = values["ftrim_trim"]

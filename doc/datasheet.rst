@@ -107,7 +107,7 @@ PD is released with the static pins already set. The bias mirrors turn on at onc
 
 The threshold at the detector outputs is within 0.25 % of its final value 48 us after release at each corner, without mismatch (row threshold_settling, run S). A frame that starts 50 us or more after release is received. The receiver testbench sends its frame at 50 us, and WAKE follows 88.0 us after release at tt (run R). With the start-up path, this is shown at tt only. Run CI showed it at tt and ff_hot for the design before the start-up path.
 
-DATA can still pulse once while the bias settles. Such a pulse starts the oscillator and a frame, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release. In run R the burst raised DATA and START, and STOP ended the frame at its first sample 2.6 us later. The testbench's own figure for this check (false_start_aborted) read 0 in that run, because the CLK pulse that sampled the burst was shorter than the 10 ns grid of its saved waveform.
+The comparator holds DATA low in power-down and for about 20 us after release, so settling does not start a frame. A DATA pulse that does start one, such as a short burst, starts the oscillator, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release, and in run C2 every receiver run that finished (tt, both tt samples, both ss_cold samples and ff_hot sample 1) reported false_start_aborted = 1.
 
 Frame reception
 ^^^^^^^^^^^^^^^
@@ -191,6 +191,8 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - Command and design
    * - CI
      - The CI run of commit d7ad78c, ``signoff run`` of the configurations ``abbwake``, ``afe`` and ``crossings``, with up to 30 mismatch samples a row. This design predates the afe's start-up path and the comparator's start-up hold.
+   * - C2
+     - The CI run of commit 4255c16, ``signoff run signoff/abbwake.toml`` on a clean clone, with the afe's start-up path and the comparator's start-up hold.
    * - R
      - ``make curves-receiver`` (receiver testbench at tt, no mismatch sample) on commit 9e903e8, which has the afe's start-up path but not the comparator's start-up hold.
    * - D
@@ -243,6 +245,20 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      -
      - nA
      - R
+   * - Power-down current
+     - PD high, with the comparator's start-up hold, six runs
+     - 11.6
+     - 18.8
+     - 24.8
+     - uA
+     - C2
+   * - Wake time after PD release
+     - frame from 50 us at -44 dBm, tt, tt and ss_cold samples, ff_hot sample 1
+     - 87.9
+     - 88.0
+     - 88.1
+     - us
+     - C2
    * - BOOST time after PD release
      - no RF, code 0
      - 8.9
@@ -386,7 +402,7 @@ Each figure below names the run that made it. Minimum and maximum are taken over
 
 The threshold ratio is the testbench's estimate: the 14.5 codes between the balance point and the trimmed code, times the single step at the crossing code, over the '1' level. The DAC's binary weights are uneven (design notes, section Threshold DAC), and the step at the crossing code of run R is smaller than the mean step, which makes the estimate low.
 
-In run CI the receiver woke at tt and at both ff_hot samples, gave no false wake on the two-bit-wrong sequence at -30 dBm, and showed no wake and no DATA edge under the supply ripple, at tt and ff_hot. At ss_cold the trims of that design found no clock, because the afe's bias then took about 60 us to settle, and no receiver figure exists there. The running supply current of the oscillator and correlator, the receiver, false-wake and ripple figures at ss_cold and in the mismatch samples with the start-up path, the DRC and LVS of the afe with its start-up path, the model's rows, and the correlator's timing slack are not yet measured in a run named here.
+In run C2 the receiver woke in six of the seven receiver runs, at every corner, and gave no false wake and no wake under the supply ripple wherever a figure exists. At ff_hot sample 2 (receiver), at ff_hot (false wake) and at tt (ripple) a transient stopped with a timestep too small at an edge of the oscillator, whose logic races, and those runs gave no figure. In the same run the macro drew 11.6 to 24.8 uA in power-down, far above the specification's 100 nA, through the comparator's start-up hold: its pull-down on Y lets the input pair conduct while its tail is off. A fix is identified and not yet run, so this datasheet's power-down figure is not met by the present design. The running supply current of the oscillator and correlator is not yet measured.
 
 Curves
 ------

@@ -41,6 +41,9 @@ Bias settled in about 60 us at ss after power-down release
 DATA pulsed at power-down release
    With the start-up path in place, the receiver trimmed at ss_cold but never woke. DATA rose 5 ns after PD fell and started the oscillator before its bias existed, and the oscillator stayed in its run state with no clock, so no later DATA edge could start a frame. The comparator's gain-stage output floats in power-down, and the receiver deck's picoampere shunts let it settle low. At tt sample 1 a DATA edge 1 us after release, while the baseband outputs still sat within 5 mV of each other, stopped the transient with a timestep too small. The comparator now holds Y low in power-down and for about 20 us after release: a 1 pF node, charged to a threshold below VDD in power-down and discharged by about 19 nA from NB, drives a pull-down on Y, so the gain stage holds N2 high and DATA low until the afe's bias and threshold have settled. In the same tt sample 1 deck rerun with this comparator, DATA stayed low through the first 25 us and the transient ran on.
 
+Start-up hold drew 11 to 25 uA in power-down
+   In CI's run of commit 4255c16 the receiver woke in every run that finished, at ss_cold too, but drew 18.8 uA in power-down at tt, 11.7 uA at ss_cold and 24.8 uA at ff_hot, against 5 nA before the hold. An operating point of bias, afe and comparator with PD high, at ss, 1.08 V, 0 C, shows the path: the pull-down on Y holds Y at 0.16 V, so the input pair, whose tail is off, conducts from the mirror diode X through its common source into Y, 11.5 uA in all. The fix is to leave Y alone and force DATA low instead, with HOLD as a third input of the output gate (an NMOS from DATA to VSS and a PMOS in series with the pull-up stack, both on HOLD). It was found after the last CI run of this design had started and is not yet built or run, so powerdown_current stays open.
+
 Threshold DAC
 -------------
 
@@ -110,6 +113,9 @@ Trim benches refused at ss_cold and ff_hot
 Ripple bench far slower than planned
    Sixty microseconds of 10 MHz ripple with 1 ns edges ran for over 35 CPU minutes at the carrier's truncation tolerance, because the ``trtol`` of 7 on its options line was lowered to 1 by ngspice (see above). The ripple bench now sets ``xtrtol`` to 7, and its ripple source exists only in the ripple run and is held off by its delay through the trims; a pulse source of zero amplitude had set a breakpoint every 50 ns in every receiver run.
 
+Trim transients stopped with a timestep too small
+   In the fine threshold sweep, DATA crosses slowly near the threshold and each rising edge starts the landed oscillator, whose logic races (design review R16). With trap, the fine sweep of tt sample 1 stopped with a timestep too small 75 us into the run. With gear in the trims it ran through, but in CI's run of commit 4255c16 gear stopped the fine sweeps of the ripple run at tt (at 66.7 us) and of the receiver at ff_hot sample 2 (at 73.9 us). The trims carry no carrier, so either method serves. CI's decks of both runs were rerun by hand with each trim transient repeated with trap when it stopped early: both fine sweeps then completed, and the ripple run at tt went on to give no wake and no DATA edge. The bench does not retry yet, because it rejects any run whose log holds an aborted analysis, and a retry that passes that check has not been run in the bench itself. The cause, the oscillator's race, stays open.
+
 KLU did not speed up the carrier
    The rf_step bench's deck (receiver deck at tt, schematic afe) was run twice side by side, once as it stands and once with ``.options klu``: 587.8 and 588.7 CPU seconds, with identical RFIN figures. The matrix solve is not what costs time; the PSP device evaluations are, so the cost of a run follows the number of MOS devices and timepoints. The deck keeps the default solver.
 
@@ -171,4 +177,4 @@ Integration step of the carrier (finding R3)
    ``make rf-step`` now runs inside the receiver deck itself, with the correlator, bias, the extracted afe, the comparator and the oscillator, at tt with -44 dBm from 0.5 us, and takes RFIN's amplitude from its rms over 1.2 to 1.496 us. At ``xtrtol`` 1 the mean carrier step is 34.0 ps and RFIN is 36.5 mV peak (19.2 dB above the source's open-circuit voltage); halving the step moves RFIN by -0.04 dB, and the transient is 0.07 dB below AC. At ``xtrtol`` 2 (43.5 ps) the figures were -0.14 and -0.22 dB, so 2 misses the AC half of the check by 0.02 dB, and the carrier runs at 1. Earlier, on the schematic afe with the match for the schematic core, ``xtrtol`` 3 gave 50 ps, -0.15 and -0.23 dB, and 2 gave 43 ps, -0.11 and -0.18 dB.
 
 Cost of the receiver deck (findings R4 and R8)
-   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. ``.ci/run`` on a clean clone took 71 minutes of wall time on 8 cores (4239 s, with two niced simulations of the step check beside it), of which the specification table took 64 minutes.
+   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. ``.ci/run`` on a clean clone took 71 minutes of wall time on 8 cores (4239 s, with two niced simulations of the step check beside it), of which the specification table took 64 minutes. With the start-up path and the comparator's hold the deck holds 173 MOS devices (bias 8, afe extracted 87, comparator 16, relaxosc 54, two kit buffers 8). In CI's run of commit 4255c16 on a clean clone, with two further receiver-deck simulations of mine beside it, the receiver's check at tt took 4203 CPU seconds and 1.75 million iterations, the false-wake check at tt 1696 s and the ripple check at ss_cold 2228 s; the trims took 30 to 56 s each.

@@ -161,15 +161,3 @@ def test_echoed_values_are_read_and_garbage_fails():
     assert receiver.echoed("thr_trim = 3\nnoise line\nftrim_trim = 31\n") == {"thr_trim": 3.0, "ftrim_trim": 31.0}
     with pytest.raises(MeasurementError):
         receiver.echoed("thr_trim = three\n")
-
-
-def test_each_trim_transient_is_rerun_with_the_other_method_if_it_stops_early():
-    lines = receiver.trim_control()
-    trans = [index for index, line in enumerate(lines) if line.startswith("tran 20n")]
-    assert len(trans) == 2
-    for index in trans:
-        stop = float(lines[index].split()[2])
-        assert lines[index + 2] == f"if reached lt {stop - 1e-9:.9g}"
-        assert lines[index + 4] == "  option method=trap"
-        assert lines[index + 5] == lines[index + 0].replace("tran", "  tran", 1)
-    assert receiver.TRIM_METHOD == "gear"

@@ -19,32 +19,38 @@ The always-on path is a subthreshold NMOS square-law envelope detector with a ma
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone on 2026-12-21 (`signoff run` of `signoff/abbwake.toml`, `signoff/afe.toml` and `signoff/crossings.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 4255c16 on 2026-12-21 (`signoff run` of `signoff/abbwake.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one. The model rows come from the Python model fed by block runs of the extracted afe.
 
-| Row | Limit | Result (afe extracted) | Status |
+| Row | Limit | Result | Status |
 |---|---|---|---|
-| wake_typical | wake at -44 dBm, tt | woke, 87.9 us after PD release | met |
-| wake_every_corner | wake at every corner, 2 samples each | woke at tt and both ff_hot samples (87.8 to 87.9 us); no figure at both ss_cold samples and tt sample 1 (the threshold trim failed while the bias was still settling) and at tt sample 2 (the oscillator ran in the idle-current window) | open |
-| wake_latency | 100 us or less | 87.8 to 87.9 us in the three runs that gave a figure | open |
-| powerdown_current | 100 nA or less | 4.3 nA (tt) to 78 nA (ff_hot sample 2) in the three runs that gave a figure | open |
-| always_on_current | 6 uA or less, tt | 4.00 uA | met |
-| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt and ff_hot; at ss_cold the trim found no clock edges and gave no figure | open |
-| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt and ff_hot; at ss_cold the trim found no clock edges and gave no figure | open |
-| baseband_psrr | 40 dB or more, 1 kHz to 1 MHz, 5 samples | 44.9 dB worst over 15 samples | met |
-| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % worst | met |
+| wake_typical | wake at -44 dBm, tt | woke, 88.0 us after PD release | met |
+| wake_every_corner | wake at every corner, 2 samples each | woke in 5 of 6 runs (87.9 to 88.1 us); no figure at ff_hot sample 2, where a trim transient stopped with a timestep too small | open |
+| wake_latency | 100 us or less | 88.1 us worst in the 5 runs that gave a figure | open |
+| powerdown_current | 100 nA or less | 11.6 to 24.8 uA, drawn through the comparator's start-up hold (design notes) | open |
+| always_on_current | 6 uA or less, tt | 4.05 uA | met |
+| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt and ss_cold; no figure at ff_hot, where the check transient stopped with a timestep too small | open |
+| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | none at ss_cold and ff_hot; no figure at tt, where a trim transient stopped | open |
+| baseband_psrr | 40 dB or more, 5 samples a corner | 44.5 dB (ff_hot sample 4) | met |
+| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % | met |
 | oscillator_start | 0.25 to 0.75 UI | 0.523 to 0.526 UI | met |
-| frequency_trim_step | 4 % or less | 2.80 % worst | met |
-| frequency_trim_down | 30 % or more | 31.0 % worst | met |
-| frequency_trim_up | 30 % or more | 85.9 % worst | met |
-| offset_sigma (stretch) | none | 112 mV at the comparator input, 30 samples at tt | printed |
-| threshold_reach (stretch) | none | 1186 mV at the comparator input, smaller side, worst corner | printed |
-| threshold_trim_sigmas (goal) | 4 or more | 10.6 (reach over sigma) | met |
-| logic_bench | no failure | 0 | met |
-| logic_reset | no unknown output | 0 | met |
-| model_agreement and stretch model rows | 1.5 dB | the model is not built | open |
-| flow rows | routed, no negative slack, 5 % derate | the flow script is not written | open |
+| frequency_trim_step | 4 % or less | 2.80 % | met |
+| frequency_trim_down | 30 % or more | 31.0 % | met |
+| frequency_trim_up | 30 % or more | 85.9 % | met |
+| offset_sigma (stretch) | none | 125 mV at the comparator input, 30 samples at tt | printed |
+| threshold_reach (stretch) | none | 891 to 1388 mV at the comparator input, smaller side | printed |
+| threshold_trim_sigmas (goal) | 4 or more | met (reach over sigma) | met |
+| model_agreement | 1.5 dB or less | 1.17 dB (ff_hot), model against the extracted afe | met |
+| detection_probability (stretch) | 0.99 or more at -50 dBm, 40 bits | 0, because the threshold is set for -44 dBm and the model's '1' level at -50 dBm lies below it | missed |
+| false_alarm_probability (stretch) | 1e-4 or less | 0, below 1e-368 at tt | met |
+| sampling_window (stretch) | 0.25 UI or less | 0.057 UI (ff_hot), model | met |
+| logic_bench, logic_reset | no failure, no unknown output | 0 and 0 | met |
+| flow_routing | no violation | 0 | met |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | 137.1 ns and 0.171 ns, worst of slow and fast | met |
+| flow_derate | 5 % or more | 5 % | met |
+| threshold_settling (project) | 5 % or less, 48 us after release | 0.47 % (ss_cold sample 2) | met |
+| detector_level_agreement (project) | 1 dB or less | 0.49 dB (ff_hot), model against the extracted afe | met |
 
-The drawn core (`signoff/afe.toml`): SIGNOFF PASS, with zero DRC errors, an LVS match, 69 extracted MOS devices, every baseband tail keeping at least 580 mV (ss_cold), and the planted layout fault caught by LVS. The crossings (`signoff/crossings.toml`, ff at 1.08 V and 70 C, ss with bcs passives, ff with wcs passives): every row met (`make crossings`, SIGNOFF PASS). The slow corner's failures all come from the afe's bias settling in about 60 us after power-down release at ss, which the trims' 30 us wait does not cover (design notes). Open rows and unbuilt parts are listed in `signoff/pending`.
+The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) are rerun by the same CI run. The drawn core (`signoff/afe.toml`) passed DRC, LVS (87 extracted MOS devices) and its headroom row (every baseband tail keeps at least 471 mV, at ss_cold) in `signoff run signoff/afe.toml --out build/afe_layout_check` on the layout of commit 9e903e8, which CI reran unchanged. Open rows and unbuilt parts are listed in `signoff/pending` with their reasons. Most open rows come from two causes: the landed oscillator's race (design review R16), which stops the simulator in some trim and check transients, and the start-up hold's power-down current.
 
 ## Set-up and use
 
@@ -55,7 +61,7 @@ make receiver          # installs the Python packages, builds the correlator mod
 make test              # installs the Python packages and runs the project's own tests (pytest)
 ```
 
-`make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`: `abbwake.toml` (the specification's rows), `afe.toml` (DRC, LVS and extraction of the drawn core, and its headroom row) and `crossings.toml` (each block's short benches at the crossings of supply, temperature and passive corners). Records too long for CI are make targets: `make rf-step` (the carrier's integration step in the receiver deck), `make step-check` (the receiver's edges at the chosen step and at half of it), `make seeds` (ten further mismatch draws of the receiver at tt) and `make op-table`. Python packages are listed in `requirements.txt`.
+`make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`: `abbwake.toml` (the specification's rows), `afe.toml` (DRC, LVS and extraction of the drawn core, and its headroom row) and `crossings.toml` (each block's short benches at the crossings of supply, temperature and passive corners). The correlator's flow runs inside the flow bench; `make flow` runs it alone. Records too long for CI are make targets: `make rf-step` (the carrier's integration step in the receiver deck), `make step-check` (the receiver's edges at the chosen step and at half of it), `make seeds` (ten further mismatch draws of the receiver at tt), `make op-table`, `make sweep` (the model's detection probability against RF power) and `make curves` (the datasheet's curves). Python packages are listed in `requirements.txt`.
 
 ## Ports
 
