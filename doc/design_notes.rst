@@ -177,4 +177,4 @@ Integration step of the carrier (finding R3)
    ``make rf-step`` now runs inside the receiver deck itself, with the correlator, bias, the extracted afe, the comparator and the oscillator, at tt with -44 dBm from 0.5 us, and takes RFIN's amplitude from its rms over 1.2 to 1.496 us. At ``xtrtol`` 1 the mean carrier step is 34.0 ps and RFIN is 36.5 mV peak (19.2 dB above the source's open-circuit voltage); halving the step moves RFIN by -0.04 dB, and the transient is 0.07 dB below AC. At ``xtrtol`` 2 (43.5 ps) the figures were -0.14 and -0.22 dB, so 2 misses the AC half of the check by 0.02 dB, and the carrier runs at 1. Earlier, on the schematic afe with the match for the schematic core, ``xtrtol`` 3 gave 50 ps, -0.15 and -0.23 dB, and 2 gave 43 ps, -0.11 and -0.18 dB.
 
 Cost of the receiver deck (findings R4 and R8)
-   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. ``.ci/run`` on a clean clone took 71 minutes of wall time on 8 cores (4239 s, with two niced simulations of the step check beside it), of which the specification table took 64 minutes. With the start-up path and the comparator's hold the deck holds 173 MOS devices (bias 8, afe extracted 87, comparator 16, relaxosc 54, two kit buffers 8). In CI's run of commit 4255c16 on a clean clone, with two further receiver-deck simulations of mine beside it, the receiver's check at tt took 4203 CPU seconds and 1.75 million iterations, the false-wake check at tt 1696 s and the ripple check at ss_cold 2228 s; the trims took 30 to 56 s each.
+   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. ``.ci/run`` on a clean clone took 71 minutes of wall time on 8 cores (4239 s, with two niced simulations of the step check beside it), of which the specification table took 64 minutes. With the start-up path and the comparator's hold the deck holds 173 MOS devices (bias 8, afe extracted 87, comparator 16, relaxosc 54, two kit buffers 8). In CI's run of commit 4255c16 on a clean clone, with two further receiver-deck simulations of mine beside it, the receiver's check at tt took 4203 CPU seconds and 1.75 million iterations, the false-wake check at tt 1696 s and the ripple check at ss_cold 2228 s; the trims took 30 to 56 s each. That CI run took 117 minutes of wall time (exit 0), of which the specification table took 97 minutes and the faults 15 minutes; the model bench and its planted fault add about 45 CPU minutes.

@@ -50,7 +50,7 @@ Every figure below is from the CI run of `.ci/run` on a clean clone of commit 42
 | threshold_settling (project) | 5 % or less, 48 us after release | 0.47 % (ss_cold sample 2) | met |
 | detector_level_agreement (project) | 1 dB or less | 0.49 dB (ff_hot), model against the extracted afe | met |
 
-The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) are rerun by the same CI run. The drawn core (`signoff/afe.toml`) passed DRC, LVS (87 extracted MOS devices) and its headroom row (every baseband tail keeps at least 471 mV, at ss_cold) in `signoff run signoff/afe.toml --out build/afe_layout_check` on the layout of commit 9e903e8, which CI reran unchanged. Open rows and unbuilt parts are listed in `signoff/pending` with their reasons. Most open rows come from two causes: the landed oscillator's race (design review R16), which stops the simulator in some trim and check transients, and the start-up hold's power-down current.
+The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) are rerun by the same CI run. In the same CI run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping at least 471 mV (ss_cold), and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, `signoff/abbwake.toml` gave SIGNOFF OPEN with the five open rows below in `signoff/pending`, all three planted faults were caught, and `make test` passed 168 tests. The run took 117 minutes of wall time on 8 cores, with two further simulations beside it for its first 75 minutes. Open rows and unbuilt parts are listed in `signoff/pending` with their reasons. Most open rows come from two causes: the landed oscillator's race (design review R16), which stops the simulator in some trim and check transients, and the start-up hold's power-down current.
 
 ## Set-up and use
 
