@@ -38,6 +38,9 @@ Bias settled in about 60 us at ss after power-down release
 
    The afe now has a start-up path. A ramp capacitor, cleared in power-down and charged by about 10 nA from the bleed bias, holds BOOST high for 9 to 12 us after release (startup bench, schematic, ff_hot to ss_cold). While BOOST is high, switches bypass the NB filter, the DAC filter and both gate isolation resistors, and four extra sinks give the detector's gate bias and the DAC reference five times their current. No dc current flows in a bypassed resistor, so its nodes are at their final voltages when BOOST falls. The DAC filter resistor was cut from 3.4 Mohm to 0.28 Mohm (kit values at tt), because the DAC's own gate capacitance behind the larger resistor left a 30 us tail after the boost. In the startup bench on the schematic at ss_cold, the threshold is within 6 % of its final value 28 us after release and within 0.3 % after 48 us (it was 15 % of its final value at 48 us before), and the gate bias is within 0.5 mV at 48 us. The nominal supply margin of the psrr bench rose by 2.7 dB at every corner with these devices in place.
 
+Filter bypass switches wired gate to drain
+   The first cut of the afe's start-up path wrote the bypass switches with their gate and source swapped (BOOST on a source, the filtered node on the gate). In the startup bench at ss_cold the DAC reference then settled at 0.43 V instead of 0.56 V and the threshold nearly vanished (-0.5 mV instead of -26.7 mV), which an operating point of the old and new afe side by side traced to the switches. Each switch is now drain, BOOST, source, body, as the kit's MOS port order requires.
+
 DATA pulsed at power-down release
    With the start-up path in place, the receiver trimmed at ss_cold but never woke. DATA rose 5 ns after PD fell and started the oscillator before its bias existed, and the oscillator stayed in its run state with no clock, so no later DATA edge could start a frame. The comparator's gain-stage output floats in power-down, and the receiver deck's picoampere shunts let it settle low. At tt sample 1 a DATA edge 1 us after release, while the baseband outputs still sat within 5 mV of each other, stopped the transient with a timestep too small. The comparator now holds Y low in power-down and for about 20 us after release: a 1 pF node, charged to a threshold below VDD in power-down and discharged by about 19 nA from NB, drives a pull-down on Y, so the gain stage holds N2 high and DATA low until the afe's bias and threshold have settled. In the same tt sample 1 deck rerun with this comparator, DATA stayed low through the first 25 us and the transient ran on.
 
