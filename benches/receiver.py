@@ -26,6 +26,13 @@ BASEBAND_XTRTOL = 7
 # the trims carry no carrier, and gear carried the fine sweep of tt sample 1 through DATA and clock
 # edges where trap stopped with a timestep too small
 TRIM_METHOD = "gear"
+# a trim transient that stops short with a timestep too small at an oscillator edge (design review
+# R16) is run again with trap, then with gear at half the maximum step; each attempt is a whole
+# transient from power-down release, and the bench counts them in its log
+TRIM_RETRIES = (("trap", 100e-9), ("gear", 50e-9))
+# the ripple run's check carries no carrier; at reltol 1e-3 it took 2.3 times fewer iterations over
+# 12 us at ff_hot and moved the peak-to-peak baseband ripple from 14.08 to 14.12 mV
+BASEBAND_RELTOL = 1e-3
 
 # trim timing: bias and the threshold reference settle, then DATA is forced high by the lowest
 # threshold so the clock runs two bits, then the threshold code climbs (and falls back) in steps
@@ -38,7 +45,11 @@ FINE_BELOW = 10
 FINE_TURN = 14
 DESIGN_CODES = 14
 RELTOL = 1e-4
-HALF_STEP_RELTOL = RELTOL / 8
+# xtrtol takes whole numbers only, so the carrier's step is set finer by reltol: at xtrtol 1 and tt,
+# reltol 1e-4, 1.5e-4, 2e-4 and 3e-4 gave mean carrier steps of 34.0, 39.2, 43.7 and 50.3 ps, RFIN
+# 0.05, 0.07, 0.09 and 0.13 dB below a 17 ps run, and 107, 94, 81 and 70 thousand iterations a
+# microsecond of carrier; the check of R3 at the chosen setting is make rf-step
+CARRIER_RELTOL = 3e-4
 EDGE_SIGNALS = ("v(data)", "v(xdut.start)", "v(clk)", "v(xdut.stop)", "v(wake)")
 FTRIM_UNITS = 36.0
 
@@ -142,13 +153,39 @@ def pin_list():
         " ".join(f"sig{i}" for i in range(40)) + "\n+ len40 tol0 tol1 tol2 wake data clk"
 
 
-def after_reset(temp, half_step, method="trap"):
-    """Lines that a reset undoes: the temperature, the method, and the tighter tolerance of a half-step run."""
-    lines = [f"option temp={temp:g}", f"option method={method}"]
-    if half_step:
-        # trap's step goes as the cube root of the error tolerance, so an eighth of reltol halves it
-        lines.append(f"option reltol={HALF_STEP_RELTOL:g}")
-    return lines
+def after_reset(temp, half_step, method="trap", reltol=RELTOL):
+    """Lines that a reset undoes: the temperature, the method and the tolerance, an eighth of it in a
+    half-step run, because trap's step goes as the cube root of the error tolerance."""
+    return [f"option temp={temp:g}", f"option method={method}", f"option reltol={reltol / 8 if half_step else reltol:g}"]
+
+
+def trim_transient(name, stop, saved, half_step):
+    """A trim transient from power-down release, run again while it stops short of its end."""
+    lines = [
+        "reset",
+        *after_reset(TRIM_TEMP, half_step, TRIM_METHOD),
+        f"save {saved}",
+        f"tran 20n {stop:.9g} 0 100n",
+        # a variable, not a vector, because each transient makes a new current plot
+        f"set {name}_retries = 0",
+    ]
+    for attempt, (method, limit) in enumerate(TRIM_RETRIES, start=1):
+        lines += [
+            f"if time[length(time) - 1] lt {stop - 1e-9:.9g}",
+            f"  set {name}_retries = {attempt}",
+            "  reset",
+            *[f"  {line}" for line in after_reset(TRIM_TEMP, half_step, method)],
+            f"  save {saved}",
+            f"  tran 20n {stop:.9g} 0 {limit:.9g}",
+            "end",
+        ]
+    return lines + [
+        f"echo {name}_retries = ${name}_retries",
+        f"if time[length(time) - 1] lt {stop - 1e-9:.9g}",
+        "  echo trim_failed = 7",
+        "  quit 1",
+        "end",
+    ]
 
 
 def static_code(code):
@@ -268,10 +305,7 @@ def trim_control(half_step=False):
         "alterparam thr_start=-64",
         f"alterparam thr_stride={COARSE_STRIDE}",
         f"alterparam thr_turn={STEPS}",
-        "reset",
-        *after_reset(TRIM_TEMP, half_step, TRIM_METHOD),
-        f"save {saved}",
-        f"tran 20n {coarse_stop:.9g} 0 100n",
+        *trim_transient("coarse", coarse_stop, saved, half_step),
         *clock_period("period_coarse"),
         *strobe_loop(-1, -1, "strobe lt 0.6", "low_before"),
         "if low_before ge 0",
@@ -297,10 +331,7 @@ def trim_control(half_step=False):
         "alterparam thr_start=$fine_start",
         "alterparam thr_stride=1",
         f"alterparam thr_turn={FINE_TURN}",
-        "reset",
-        *after_reset(TRIM_TEMP, half_step, TRIM_METHOD),
-        f"save {saved}",
-        f"tran 20n {fine_stop:.9g} 0 100n",
+        *trim_transient("fine", fine_stop, saved, half_step),
         *clock_period("period_fine"),
         *strobe_loop(-1, -1, "strobe lt 0.6", "high_before"),
         "if high_before ge 0",
@@ -349,7 +380,7 @@ def check_control(case, corner_vdd, corner_temp, table, half_step=False):
         "alterparam ripple_delay=0",
         *([f"set xtrtol={BASEBAND_XTRTOL}"] if case.ripple else []),
         "reset",
-        *after_reset(corner_temp, half_step),
+        *after_reset(corner_temp, half_step, reltol=BASEBAND_RELTOL if case.ripple else CARRIER_RELTOL),
         f"save {saved}",
         # the waveforms are written on the print step after linearize, and a CLK pulse lasts about 2 ns
         f"tran 0.5n {case.stop:.9g} 0 100n",
@@ -375,6 +406,7 @@ def rf_step_control(table):
     return [
         "alterparam pd_high=0",
         "reset",
+        f"option reltol={CARRIER_RELTOL:g}",
         "save v(rfin)",
         f"tran 10n 1.5u 0 100n",
         f"meas tran setting_rms rms v(rfin) {window}",
@@ -386,6 +418,7 @@ def rf_step_control(table):
         "let half_limit = setting_step / 2",
         "set half_limit = $&half_limit",
         "reset",
+        f"option reltol={CARRIER_RELTOL:g}",
         "save v(rfin)",
         "tran 10n 1.5u 0 $half_limit",
         f"meas tran half_rms rms v(rfin) {window}",
@@ -447,6 +480,7 @@ def figures(case, table, values, corner_vdd):
             raise MeasurementError("the '1' level does not rise above the idle level")
         result["one_level_mv"] = (one - idle) * 1e3
         result["threshold_ratio"] = threshold / (one - idle)
+    result["trim_retries"] = values.get("coarse_retries", 0) + values.get("fine_retries", 0)
     result["thr_code"] = values["thr_trim"]
     result["thr_step_mv"] = values["thr_step_mv"]
     result["ftrim_code"] = values["ftrim_trim"]
@@ -508,7 +542,20 @@ TRIM_FAILURES = {
     4: "DATA was already low at the start of the fine threshold sweep",
     5: "the fine threshold sweep found no falling and rising DATA edge",
     6: "DATA stayed low at the lowest threshold code",
+    7: f"a trim transient stopped short {1 + len(TRIM_RETRIES)} times",
 }
+
+
+def run_verdict(text, returncode):
+    """Why a finished ngspice run gives no figure, or None; each trim retry accounts for one aborted transient."""
+    values = echoed(text)
+    if "trim_failed" in values:
+        return f"trim failed, {TRIM_FAILURES.get(int(values['trim_failed']), 'unknown reason')}"
+    retries = values.get("coarse_retries", 0) + values.get("fine_retries", 0)
+    aborted = text.count("simulation(s) aborted")
+    if returncode != 0 or "failed to load" in text or aborted > retries:
+        return f"ngspice stopped with code {returncode} after {aborted} aborted and {retries:g} retried transients"
+    return None
 
 
 def main():
@@ -533,14 +580,12 @@ def main():
     text = log.read_text(errors="replace")
     try:
         values = echoed(text)
+        failure = run_verdict(text, done.returncode)
     except MeasurementError as error:
         print(f"{case.name}: {error}; see {log}", file=sys.stderr)
         return 1
-    if "trim_failed" in values:
-        print(f"{case.name}: trim failed, {TRIM_FAILURES.get(int(values['trim_failed']), 'unknown reason')}; see {log}", file=sys.stderr)
-        return 1
-    if done.returncode != 0 or "failed to load" in text or "simulation(s) aborted" in text:
-        print(f"ngspice stopped with code {done.returncode}; see {log}", file=sys.stderr)
+    if failure:
+        print(f"{case.name}: {failure}; see {log}", file=sys.stderr)
         return 1
     try:
         if case.name == "rf_step":

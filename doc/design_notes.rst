@@ -45,7 +45,7 @@ DATA pulsed at power-down release
    With the start-up path in place, the receiver trimmed at ss_cold but never woke. DATA rose 5 ns after PD fell and started the oscillator before its bias existed, and the oscillator stayed in its run state with no clock, so no later DATA edge could start a frame. The comparator's gain-stage output floats in power-down, and the receiver deck's picoampere shunts let it settle low. At tt sample 1 a DATA edge 1 us after release, while the baseband outputs still sat within 5 mV of each other, stopped the transient with a timestep too small. The comparator now holds Y low in power-down and for about 20 us after release: a 1 pF node, charged to a threshold below VDD in power-down and discharged by about 19 nA from NB, drives a pull-down on Y, so the gain stage holds N2 high and DATA low until the afe's bias and threshold have settled. In the same tt sample 1 deck rerun with this comparator, DATA stayed low through the first 25 us and the transient ran on.
 
 Start-up hold drew 11 to 25 uA in power-down
-   In CI's run of commit 4255c16 the receiver woke in every run that finished, at ss_cold too, but drew 18.8 uA in power-down at tt, 11.7 uA at ss_cold and 24.8 uA at ff_hot, against 5 nA before the hold. An operating point of bias, afe and comparator with PD high, at ss, 1.08 V, 0 C, shows the path: the pull-down on Y holds Y at 0.16 V, so the input pair, whose tail is off, conducts from the mirror diode X through its common source into Y, 11.5 uA in all. The fix is to leave Y alone and force DATA low instead, with HOLD as a third input of the output gate (an NMOS from DATA to VSS and a PMOS in series with the pull-up stack, both on HOLD). It was found after the last CI run of this design had started and is not yet built or run, so powerdown_current stays open.
+   In CI's run of commit 4255c16 the receiver woke in every run that finished, at ss_cold too, but drew 18.8 uA in power-down at tt, 11.7 uA at ss_cold and 24.8 uA at ff_hot, against 5 nA before the hold. An operating point of bias, afe and comparator with PD high, at ss, 1.08 V, 0 C, shows the path: the pull-down on Y holds Y at 0.16 V, so the input pair, whose tail is off, conducts from the mirror diode X through its common source into Y, 11.5 uA in all. The fix leaves Y alone and forces DATA low instead: HOLD is a third input of the output gate, an NMOS from DATA to VSS and a PMOS in series with the pull-up stack. A deck of bias and comparator alone, with the comparator's input 20 mV positive so that N2 is low, released from power-down at 2 us (schematic, run by hand at ss 1.08 V 0 C, tt and ff 1.32 V 70 C): HOLD sits at 0.83, 0.98 and 1.10 V in power-down, the two blocks draw 0.04, 0.4 and 10 nA besides IREF, DATA stays below 8, 29 and 73 mV while HOLD falls, and rises 12.6 to 12.9 us after release. The receiver rerun with this comparator (``signoff sim`` of the receiver bench, nominal, afe extracted) woke at ff_hot and ss_cold at 87.9 and 88.1 us, aborted the false start in both, and drew 89.8 nA in power-down at ff_hot and 0.5 nA at ss_cold.
 
 Threshold DAC
 -------------
@@ -114,10 +114,10 @@ Trim benches refused at ss_cold and ff_hot
    The offset and frequency_trim benches ran only at 1.2 V and 27 C, where the parts are trimmed, and the sign-off tool refuses a deck that runs at one temperature other than its corner's. Both benches now also run at the corner's own supply and temperature and report the worse figure: the smaller reach, the larger step.
 
 Ripple bench far slower than planned
-   Sixty microseconds of 10 MHz ripple with 1 ns edges ran for over 35 CPU minutes at the carrier's truncation tolerance, because the ``trtol`` of 7 on its options line was lowered to 1 by ngspice (see above). The ripple bench now sets ``xtrtol`` to 7, and its ripple source exists only in the ripple run and is held off by its delay through the trims; a pulse source of zero amplitude had set a breakpoint every 50 ns in every receiver run.
+   Sixty microseconds of 10 MHz ripple with 1 ns edges ran for over 35 CPU minutes at the carrier's truncation tolerance, because the ``trtol`` of 7 on its options line was lowered to 1 by ngspice (see above). The ripple bench now sets ``xtrtol`` to 7, and its ripple source exists only in the ripple run and is held off by its delay through the trims; a pulse source of zero amplitude had set a breakpoint every 50 ns in every receiver run. In CI's run of commit 4255c16 the ripple check still took 1878 to 2228 CPU seconds (0.80 to 0.87 million iterations), because every ripple edge is a breakpoint and the supply step excites the whole deck. Twelve microseconds of the ff_hot check with the ripple on, rerun by hand from that run's deck: trap at xtrtol 7 took 85,805 iterations, gear 99,237, trap at xtrtol 1 136,684, and trap at xtrtol 7 with reltol 1e-3 37,010, with the peak-to-peak differential baseband ripple at 14.08, 14.29, 14.10 and 14.12 mV. The ripple check, which carries no carrier, now runs at reltol 1e-3.
 
 Trim transients stopped with a timestep too small
-   In the fine threshold sweep, DATA crosses slowly near the threshold and each rising edge starts the landed oscillator, whose logic races (design review R16). With trap, the fine sweep of tt sample 1 stopped with a timestep too small 75 us into the run. With gear in the trims it ran through, but in CI's run of commit 4255c16 gear stopped the fine sweeps of the ripple run at tt (at 66.7 us) and of the receiver at ff_hot sample 2 (at 73.9 us). The trims carry no carrier, so either method serves. CI's decks of both runs were rerun by hand with each trim transient repeated with trap when it stopped early: both fine sweeps then completed, and the ripple run at tt went on to give no wake and no DATA edge. The bench does not retry yet, because it rejects any run whose log holds an aborted analysis, and a retry that passes that check has not been run in the bench itself. The cause, the oscillator's race, stays open.
+   In the fine threshold sweep, DATA crosses slowly near the threshold and each rising edge starts the landed oscillator, whose logic races (design review R16). With trap, the fine sweep of tt sample 1 stopped with a timestep too small 75 us into the run. With gear in the trims it ran through, but in CI's run of commit 4255c16 gear stopped the fine sweeps of the ripple run at tt (at 66.7 us) and of the receiver at ff_hot sample 2 (at 73.9 us). The ripple run's stop was rerun by hand from that run's deck and recurs in every run, 95 CPU seconds in: at the end of a 20 ns trip pulse, 18 ns after a rising CLK edge, while the trip latch regenerates, and the last Newton iterations put several resistors outside their model's voltage range. Each of these changes let the same deck run through: the correlator with no outputs, the correlator with no CLK input, its co-simulation output delay at 0.1 ns or 10 ns instead of 1 ns, its output bridge edges at 2 ns instead of 1 ns, or the co-simulation not declared irreversible. No single element is the cause; the stop depends on where the steps fall. The bench now runs a trim transient that stops short once more with trap and then with gear at half the maximum step, each from power-down release with the same pins, counts the retries in its log and prints them as ``trim_retries``, and accepts an aborted analysis only where a retry accounts for it. With the comparator's power-down fix, the receiver at ff_hot stopped its fine sweep at 53.8 us, and the retry with trap ran through. A check transient that stops is not retried, because a rerun would double a receiver run's time. The cause, the oscillator's race, stays open.
 
 KLU did not speed up the carrier
    The rf_step bench's deck (receiver deck at tt, schematic afe) was run twice side by side, once as it stands and once with ``.options klu``: 587.8 and 588.7 CPU seconds, with identical RFIN figures. The matrix solve is not what costs time; the PSP device evaluations are, so the cost of a run follows the number of MOS devices and timepoints. The deck keeps the default solver.
@@ -177,7 +177,7 @@ Detector output capacitances (finding R11)
    From ``signoff extract signoff/afe.toml afe`` (build/extracted/afe.spice), summing every capacitor with DETP or DETN at one end by the net at the other, and leaving out the 4.01 fF between DETP and DETN: to VDD-side nets (VDD, PBL, MIDP, MIDN) DETP has 2.353 fF and DETN 2.203 fF, a difference of 0.150 fF; to every other net (VSS, DGF, GD, GR, NBF, the tails, DG and the DAC's switch nodes) DETP has 39.130 fF and DETN 39.080 fF, a difference of 0.050 fF. Both are within 0.2 fF. Counting the load resistors' body nets on the VDD side instead gives 0.146 and 0.054 fF.
 
 Integration step of the carrier (finding R3)
-   ``make rf-step`` now runs inside the receiver deck itself, with the correlator, bias, the extracted afe, the comparator and the oscillator, at tt with -44 dBm from 0.5 us, and takes RFIN's amplitude from its rms over 1.2 to 1.496 us. At ``xtrtol`` 1 the mean carrier step is 34.0 ps and RFIN is 36.5 mV peak (19.2 dB above the source's open-circuit voltage); halving the step moves RFIN by -0.04 dB, and the transient is 0.07 dB below AC. At ``xtrtol`` 2 (43.5 ps) the figures were -0.14 and -0.22 dB, so 2 misses the AC half of the check by 0.02 dB, and the carrier runs at 1. Earlier, on the schematic afe with the match for the schematic core, ``xtrtol`` 3 gave 50 ps, -0.15 and -0.23 dB, and 2 gave 43 ps, -0.11 and -0.18 dB.
+   ``make rf-step`` now runs inside the receiver deck itself, with the correlator, bias, the extracted afe, the comparator and the oscillator, at tt with -44 dBm from 0.5 us, and takes RFIN's amplitude from its rms over 1.2 to 1.496 us. At ``xtrtol`` 1 the mean carrier step is 34.0 ps and RFIN is 36.5 mV peak (19.2 dB above the source's open-circuit voltage); halving the step moves RFIN by -0.04 dB, and the transient is 0.07 dB below AC. At ``xtrtol`` 2 (43.5 ps) the figures were -0.14 and -0.22 dB, so 2 misses the AC half of the check by 0.02 dB, and the carrier runs at 1. Earlier, on the schematic afe with the match for the schematic core, ``xtrtol`` 3 gave 50 ps, -0.15 and -0.23 dB, and 2 gave 43 ps, -0.11 and -0.18 dB. Because ``xtrtol`` takes whole numbers only, the carrier's step is now set by reltol at ``xtrtol`` 1. One microsecond of carrier at tt in the receiver deck of CI's run of 4255c16, rerun by hand: reltol 1e-4, 1.5e-4, 2e-4 and 3e-4 gave mean steps of 34.0, 39.2, 43.7 and 50.3 ps, RFIN rms 25.69, 25.63, 25.56 and 25.43 mV against 25.83 mV at a 17 ps maximum step, and 107, 94, 81 and 70 thousand iterations. Reltol spreads the step evenly over the carrier period, where ``xtrtol`` 2 had let it grow at the slow phases. ``make rf-step`` at reltol 3e-4 (run of this design at tt, afe extracted): mean step 50.3 ps, RFIN 35.97 mV peak, halving the step moves it by -0.12 dB, and the transient is 0.17 dB below AC, both within 0.2 dB. The receiver and false-wake checks run at reltol 3e-4; the trims, which carry no carrier, keep 1e-4, and the ripple check runs at 1e-3.
 
 Cost of the receiver deck (findings R4 and R8)
-   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. ``.ci/run`` on a clean clone took 71 minutes of wall time on 8 cores (4239 s, with two niced simulations of the step check beside it), of which the specification table took 64 minutes. With the start-up path and the comparator's hold the deck holds 173 MOS devices (bias 8, afe extracted 87, comparator 16, relaxosc 54, two kit buffers 8). In CI's run of commit 4255c16 on a clean clone, with two further receiver-deck simulations of mine beside it, the receiver's check at tt took 4203 CPU seconds and 1.75 million iterations, the false-wake check at tt 1696 s and the ripple check at ss_cold 2228 s; the trims took 30 to 56 s each. That CI run took 117 minutes of wall time (exit 0), of which the specification table took 97 minutes and the faults 15 minutes; the model bench and its planted fault add about 45 CPU minutes.
+   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. ``.ci/run`` on a clean clone took 71 minutes of wall time on 8 cores (4239 s, with two niced simulations of the step check beside it), of which the specification table took 64 minutes. With the start-up path and the comparator's hold the deck holds 173 MOS devices (bias 8, afe extracted 87, comparator 16, relaxosc 54, two kit buffers 8). In CI's run of commit 4255c16 on a clean clone, with two further receiver-deck simulations beside it, the receiver's check at tt took 4203 CPU seconds and 1.75 million iterations, the false-wake check at tt 1696 s and the ripple check at ss_cold 2228 s; the trims took 30 to 56 s each. That CI run took 117 minutes of wall time (exit 0), of which the specification table took 97 minutes and the faults 15 minutes; the model bench and its planted fault add about 45 CPU minutes.

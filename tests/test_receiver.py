@@ -161,3 +161,47 @@ def test_echoed_values_are_read_and_garbage_fails():
     assert receiver.echoed("thr_trim = 3\nnoise line\nftrim_trim = 31\n") == {"thr_trim": 3.0, "ftrim_trim": 31.0}
     with pytest.raises(MeasurementError):
         receiver.echoed("thr_trim = three\n")
+
+
+def test_a_finished_run_has_no_verdict_against_it():
+    assert receiver.run_verdict("coarse_retries = 0\nfine_retries = 0\ntrims_done = 1\n", 0) is None
+
+
+def test_each_retried_trim_accounts_for_one_aborted_transient():
+    aborted = "tran simulation(s) aborted\n"
+    assert receiver.run_verdict(aborted + "coarse_retries = 1\nfine_retries = 0\n", 0) is None
+    assert receiver.run_verdict(2 * aborted + "coarse_retries = 0\nfine_retries = 2\n", 0) is None
+    assert "2 aborted and 1 retried" in receiver.run_verdict(2 * aborted + "coarse_retries = 1\n", 0)
+    assert "1 aborted and 0 retried" in receiver.run_verdict(aborted + "fine_retries = 0\n", 0)
+
+
+def test_a_crash_or_a_missing_library_or_a_failed_trim_is_a_verdict():
+    assert "code 1" in receiver.run_verdict("trims_done = 1\n", 1)
+    assert receiver.run_verdict("d_cosim failed to load simulation binary.\n", 0)
+    assert "stopped short 3 times" in receiver.run_verdict("trim_failed = 7\n", 1)
+    with pytest.raises(MeasurementError):
+        receiver.run_verdict("fine_retries = two\n", 0)
+
+
+def test_trim_retries_run_trap_then_gear_at_half_the_step_then_fail():
+    lines = receiver.trim_transient("fine", 87.5e-6, "v(data)", False)
+    trans = [line.strip() for line in lines if line.strip().startswith("tran ")]
+    methods = [line.strip() for line in lines if line.strip().startswith("option method")]
+    assert trans == ["tran 20n 8.75e-05 0 100n", "tran 20n 8.75e-05 0 1e-07", "tran 20n 8.75e-05 0 5e-08"]
+    assert methods == ["option method=gear", "option method=trap", "option method=gear"]
+    assert lines[-3:] == ["  echo trim_failed = 7", "  quit 1", "end"]
+    assert lines.count("if time[length(time) - 1] lt 8.7499e-05") == 3
+
+
+def test_the_check_runs_at_its_own_reltol_and_an_eighth_of_it_at_half_step():
+    for name, expected in (("ripple", "0.001"), ("receiver", "0.0003"), ("false_wake", "0.0003")):
+        control = receiver.check_control(receiver.scenario(name), 1.2, 27.0, "table.txt")
+        assert [line for line in control if "reltol" in line] == [f"option reltol={expected}"]
+    half = receiver.check_control(receiver.scenario("receiver"), 1.2, 27.0, "table.txt", half_step=True)
+    assert [line for line in half if "reltol" in line] == ["option reltol=3.75e-05"]
+
+
+def test_trims_keep_the_deck_reltol_and_rf_step_runs_at_the_carrier_setting():
+    trims = receiver.trim_control()
+    assert {line.strip() for line in trims if "reltol" in line} == {"option reltol=0.0001"}
+    assert receiver.rf_step_control("table.txt").count("option reltol=0.0003") == 2
