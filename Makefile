@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup receiver test signoff clean rf-step op-table seeds step-check crossings
+.PHONY: all setup receiver test signoff clean rf-step op-table seeds step-check crossings wake-40
 all:
 
 include $(wildcard mk/*.mk)
@@ -37,6 +37,10 @@ rf-step: all
 step-check: all
 	$(SIGNOFF) sim signoff/abbwake.toml receiver receiver_half_step --corner tt --samples 0 -j 2 --out build/step_check
 	$(PYTHON) benches/edges.py build/step_check/spec/receiver/tt/edges.txt build/step_check/spec/receiver_half_step/tt/edges.txt
+
+# a wake on the 40-bit signature at tt, nominal, recorded in the design notes
+wake-40: all
+	$(SIGNOFF) sim signoff/abbwake.toml receiver40 --corner tt --samples 0 --out build/wake_40
 
 # ten mismatch draws of the receiver at tt other than the sign-off's, recorded in the design notes
 seeds: all

@@ -14,6 +14,9 @@ BIT = 5e-6
 CARRIER = 750e6
 RELEASE = 2e-6
 SIGNATURE = "10010010"
+# the 40-bit mode's signature: a rising edge at least every three bits, few '1' bits because each
+# carrier microsecond costs about 70 thousand iterations, and not the same read backwards
+SIGNATURE_40 = "110" + "100" * 12 + "1"
 EDGE = 10e-9
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 
@@ -64,6 +67,8 @@ class Scenario:
     ripple: float = 0.0
     frame_start: float = 0.0
     false_start: float = 0.0
+    signature: str = SIGNATURE
+    len40: int = 0
 
 
 def bursts_of(bits, start):
@@ -85,6 +90,10 @@ def scenario(name):
         false_start = RELEASE + 35e-6
         bursts = [(false_start, false_start + 1e-6)] + bursts_of(SIGNATURE, frame)
         return Scenario(name, -44.0, bursts, RELEASE + 100e-6, frame_start=frame, false_start=false_start)
+    if name == "receiver40":
+        frame = RELEASE + 50e-6
+        return Scenario(name, -44.0, bursts_of(SIGNATURE_40, frame), frame + 41 * BIT, frame_start=frame,
+                        signature=SIGNATURE_40, len40=1)
     if name == "false_wake":
         frame = RELEASE + 40e-6
         # bits 4 and 7 flipped, so the first mismatch comes early and no later edge restarts a frame
@@ -125,7 +134,7 @@ def threshold_wave(bit):
     return "pwl(" + " ".join(points) + ")"
 
 
-def static_pins(sig):
+def static_pins(sig, len40=0):
     lines = [
         ".func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}",
         ".func thr_bit(code, k) {bit(code < 0 ? code + 128 : code, k)}",
@@ -143,7 +152,7 @@ def static_pins(sig):
     for index, level in enumerate(sig):
         lines.append(f"vsig{index} sig{index}_drive 0 {{vsup * {level}}}")
         lines.append(f"rsig{index} sig{index}_drive sig{index} 10k")
-    lines.append("vlen40 len40_drive 0 0")
+    lines.append(f"vlen40 len40_drive 0 {'{vsup}' if len40 else '0'}")
     lines.append("rlen40 len40_drive len40 10k")
     return lines
 
@@ -231,7 +240,7 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator, half
         "rantenna antenna source 50",
         "xmatch source rfin lmatch",
         "",
-        *static_pins(signature_bits(SIGNATURE)),
+        *static_pins(signature_bits(case.signature), case.len40),
         "",
         f"xdut vdd 0 rfin iref pd {pin_list()} abbwake",
         "cwake wake 0 10f",
@@ -449,14 +458,14 @@ def figures(case, table, values, corner_vdd):
     wake_edges = crossings(time, table["v(wake)"], half)
     data_edges = crossings(time, table["v(data)"], half)
     result = {}
-    if case.name in ("receiver", "false_wake"):
+    if case.name in ("receiver", "receiver40", "false_wake"):
         # a frame ends once the correlator has asserted STOP, and only then is the wake figure read
         stop_high = table["v(xdut.stop)"][-1] > half
         woke = bool(wake_edges) and wake_edges[0] >= case.frame_start and table["v(wake)"][-1] > half
         if case.name == "false_wake" and not stop_high:
             raise MeasurementError("the correlator had not ended the frame when the run stopped")
         result["wake"] = int(woke)
-        if case.name == "receiver" and wake_edges:
+        if case.name in ("receiver", "receiver40") and wake_edges:
             result["wake_time_us"] = (wake_edges[0] - RELEASE) * 1e6
     if case.name == "ripple":
         settled = RELEASE + SETTLE
@@ -560,7 +569,7 @@ def run_verdict(text, returncode):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("scenario", choices=["receiver", "false_wake", "ripple", "rf_step"])
+    parser.add_argument("scenario", choices=["receiver", "receiver40", "false_wake", "ripple", "rf_step"])
     parser.add_argument("--half-step", action="store_true", help="run at half the integration step")
     args = parser.parse_args()
     case = scenario(args.scenario)

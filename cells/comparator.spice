@@ -20,6 +20,9 @@ xholdset VDD PD HOLD VSS sg13_lv_nmos w=0.3u l=0.13u
 xholdsink HOLD NB VSS VSS sg13_lv_nmos w=0.3u l=16u
 * 1 pF
 xcaphold HOLD VSS cap_cmim w=26u l=26u
+* follower that defines Y while HOLD is high; it can only source, and nothing on Y sinks
+* with the tail off, so it draws no current in power-down
+xyhold VDD HOLD Y VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * hysteresis
 * 15 % of the mirror current added to Y while DATA is high, about 5 mV

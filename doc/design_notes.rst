@@ -42,10 +42,13 @@ Filter bypass switches wired gate to drain
    The first cut of the afe's start-up path wrote the bypass switches with their gate and source swapped (BOOST on a source, the filtered node on the gate). In the startup bench at ss_cold the DAC reference then settled at 0.43 V instead of 0.56 V and the threshold nearly vanished (-0.5 mV instead of -26.7 mV), which an operating point of the old and new afe side by side traced to the switches. Each switch is now drain, BOOST, source, body, as the kit's MOS port order requires.
 
 DATA pulsed at power-down release
-   With the start-up path in place, the receiver trimmed at ss_cold but never woke. DATA rose 5 ns after PD fell and started the oscillator before its bias existed, and the oscillator stayed in its run state with no clock, so no later DATA edge could start a frame. The comparator's gain-stage output floats in power-down, and the receiver deck's picoampere shunts let it settle low. At tt sample 1 a DATA edge 1 us after release, while the baseband outputs still sat within 5 mV of each other, stopped the transient with a timestep too small. The comparator now holds Y low in power-down and for about 20 us after release: a 1 pF node, charged to a threshold below VDD in power-down and discharged by about 19 nA from NB, drives a pull-down on Y, so the gain stage holds N2 high and DATA low until the afe's bias and threshold have settled. In the same tt sample 1 deck rerun with this comparator, DATA stayed low through the first 25 us and the transient ran on.
+   With the start-up path in place, the receiver trimmed at ss_cold but never woke. DATA rose 5 ns after PD fell and started the oscillator before its bias existed, and the oscillator stayed in its run state with no clock, so no later DATA edge could start a frame. The comparator's gain-stage output floats in power-down, and the receiver deck's picoampere shunts let it settle low. At tt sample 1 a DATA edge 1 us after release, while the baseband outputs still sat within 5 mV of each other, stopped the transient with a timestep too small. The comparator then held Y low in power-down and for about 20 us after release: a 1 pF node, charged to a threshold below VDD in power-down and discharged by about 19 nA from NB, drives a pull-down on Y, so the gain stage holds N2 high and DATA low until the afe's bias and threshold have settled. In the same tt sample 1 deck rerun with this comparator, DATA stayed low through the first 25 us and the transient ran on. That hold drew current in power-down and now acts on the output gate instead (next entry).
 
 Start-up hold drew 11 to 25 uA in power-down
    In CI's run of commit 4255c16 the receiver woke in every run that finished, at ss_cold too, but drew 18.8 uA in power-down at tt, 11.7 uA at ss_cold and 24.8 uA at ff_hot, against 5 nA before the hold. An operating point of bias, afe and comparator with PD high, at ss, 1.08 V, 0 C, shows the path: the pull-down on Y holds Y at 0.16 V, so the input pair, whose tail is off, conducts from the mirror diode X through its common source into Y, 11.5 uA in all. The fix leaves Y alone and forces DATA low instead: HOLD is a third input of the output gate, an NMOS from DATA to VSS and a PMOS in series with the pull-up stack. A deck of bias and comparator alone, with the comparator's input 20 mV positive so that N2 is low, released from power-down at 2 us (schematic, run by hand at ss 1.08 V 0 C, tt and ff 1.32 V 70 C): HOLD sits at 0.83, 0.98 and 1.10 V in power-down, the two blocks draw 0.04, 0.4 and 10 nA besides IREF, DATA stays below 8, 29 and 73 mV while HOLD falls, and rises 12.6 to 12.9 us after release. The receiver rerun with this comparator (``signoff sim`` of the receiver bench, nominal, afe extracted) woke at ff_hot and ss_cold at 87.9 and 88.1 us, aborted the false start in both, and drew 89.8 nA in power-down at ff_hot and 0.5 nA at ss_cold.
+
+Threshold settling missed with Y floating in power-down
+   In CI's run of commit b8034fb on a clean clone, threshold_settling read 7.19 % at ss_cold sample 2 and 4.86 % at sample 1, against 0.47 % before. With Y no longer pulled low, nothing defined Y, X or CT in power-down, so the whole-circuit operating point failed gmin and source stepping and came from ngspice's transient fallback, which left the DAC reference DGF at 0.02 V in power-down instead of 0.30 V. From there the reference, about 7.6 pF of filter and unit gates charged by 250 nA while BOOST is high and 50 nA after, was at 0.40 V when BOOST fell at 12.2 us and 0.548 V of its final 0.562 V at 40 us. In power-down DGF is set by leakage alone, the off PMOS source against the DAC diode, and the operating point's 0.30 V is that balance; the transient fallback's value is not a state the macro reaches. The comparator now defines Y while HOLD is high with a follower from VDD (NMOS, gate HOLD), which can only source current, while nothing on Y sinks with the tail off. The operating point converges by gmin stepping again, and the startup bench (``signoff sim`` at the three corners, two samples each, schematic comparator) gives 0.47 % worst at ss_cold sample 2; the comparator's supply current in power-down and its hold timing are unchanged (a bench of bias and comparator alone: 10 nA at ff, DATA rising 12.6 us after release). A part whose DGF has been discharged, for example in the first seconds after the supply comes up, would still start with its threshold up to 7 % off at 48 us at ss_cold; this is listed in ``signoff/pending``.
 
 Threshold DAC
 -------------

@@ -65,7 +65,7 @@ The plan was reviewed before design by reading and calculation, against the spec
    * - R8
      - Every receiver deck holds XSPICE devices, so ngspice ran it at a truncation tolerance of 1 whatever ``.options`` said; a zero-amplitude ripple source set a breakpoint every 50 ns; CI used about 100 of its 120 minutes.
      - high
-     - ``set xtrtol`` at the largest value that passes the check of R3 in the receiver deck itself; the ripple source exists only in the ripple run and is held off through the trims.
+     - ``set xtrtol`` 1 and the carrier's checks at reltol 3e-4, the loosest setting that passes the check of R3 in the receiver deck itself (``xtrtol`` takes whole numbers only); the ripple source exists only in the ripple run and is held off through the trims, and the ripple check, which carries no carrier, runs at reltol 1e-3.
      - ``make rf-step`` (figures in the design notes); CPU time of the receiver, false-wake and ripple runs against the landed ones, and CI's wall time, in the design notes.
    * - R9
      - Trim searches on operating points of the whole receiver failed or landed in a false state on the idle oscillator's latch at ss_cold and in some mismatch draws, and gave no figure.
@@ -96,7 +96,7 @@ The plan was reviewed before design by reading and calculation, against the spec
      - Model agreement in the limiter cannot see a wrong conversion gain, and noise and signal were compared at two nodes.
      - medium
      - Noise referred to the detector output through the chain's gain at the crossing; a project row compares the model's detector '1' level with the transistors'.
-     - The model bench, not built yet (listed in ``signoff/pending``).
+     - The model bench: the row ``model_agreement`` and the project row ``detector_level_agreement``.
    * - R15
      - ``make receiver`` ran three simulations where the README promised one.
      - low
@@ -105,7 +105,7 @@ The plan was reviewed before design by reading and calculation, against the spec
    * - R16
      - At a truncation tolerance of 3 the landed oscillator sent a CLK edge 40 ns after START, and at 5 its run latch dropped during the valid frame: its logic raced.
      - high
-     - Static, race-free oscillator logic with a defined idle state. A redesign met the oscillator rows on its own benches but stopped the receiver deck at its clock edges, so the landed oscillator is kept and the fix is open (design notes).
+     - Static, race-free oscillator logic with a defined idle state. A redesign met the oscillator rows on its own benches but stopped the receiver deck at its clock edges, so the landed oscillator is kept and the fix is open (design notes). Until then the receiver bench runs a trim transient that stops short once more with trap and then with gear at half the maximum step; a stopped check transient is not retried.
      - ``make step-check``: the receiver's DATA, START, CLK, STOP and WAKE edges at the chosen step and at half of it (design notes); the ``oscillator_step`` bench. Listed in ``signoff/pending``.
    * - S4
      - At ss, 1.08 V, 0 C, the afe's bias filters and gate-bias networks, charged by about 50 nA, took about 60 us to settle after power-down release, so the trims found no clock after their 30 us wait and a frame 50 us after release met an unsettled threshold.

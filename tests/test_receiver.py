@@ -205,3 +205,28 @@ def test_trims_keep_the_deck_reltol_and_rf_step_runs_at_the_carrier_setting():
     trims = receiver.trim_control()
     assert {line.strip() for line in trims if "reltol" in line} == {"option reltol=0.0001"}
     assert receiver.rf_step_control("table.txt").count("option reltol=0.0003") == 2
+
+
+def test_the_40_bit_run_sets_len40_and_sends_its_signature():
+    case = receiver.scenario("receiver40")
+    assert len(case.signature) == 40 and case.signature != case.signature[::-1]
+    assert max(len(gap) for gap in case.signature.split("1")) <= 2
+    assert len(case.bursts) == 14 and case.bursts[0] == (case.frame_start, case.frame_start + 2 * receiver.BIT)
+    assert case.stop == pytest.approx(case.frame_start + 41 * receiver.BIT)
+    pins = receiver.static_pins(receiver.signature_bits(case.signature), case.len40)
+    assert "vlen40 len40_drive 0 {vsup}" in pins and "vsig2 sig2_drive 0 {vsup * 0}" in pins
+    assert "vlen40 len40_drive 0 0" in receiver.static_pins(receiver.signature_bits(receiver.SIGNATURE))
+
+
+def test_the_40_bit_run_reads_its_wake():
+    case = receiver.scenario("receiver40")
+    values = {"trims_done": 1, "thr_trim": 1, "thr_step_mv": 1.0, "ftrim_trim": 32, "ftrim_error_pct": 0.5}
+    time = np.arange(0, case.stop + 5e-9, 10e-9)
+    waves = {name: np.zeros_like(time) for name in ("v(wake)", "v(data)", "v(clk)", "v(xdut.stop)")}
+    waves["v(wake)"] = np.where(time >= case.frame_start + 40 * receiver.BIT, 1.2, 0.0)
+    waves["time"] = time
+    result = receiver.figures(case, waves, values, 1.2)
+    assert result["wake"] == 1
+    assert result["wake_time_us"] == pytest.approx((case.frame_start + 40 * receiver.BIT - receiver.RELEASE) * 1e6, abs=0.02)
+    waves["v(wake)"] = np.zeros_like(time)
+    assert receiver.figures(case, waves, values, 1.2)["wake"] == 0

@@ -15,7 +15,7 @@ abbwake is a wake-up receiver hard macro for IHP SG13G2. It watches a 750 MHz on
                                                                                                                           +------------+
 ```
 
-The always-on path is a subthreshold NMOS square-law envelope detector with a matched replica, two weak-inversion baseband stages with diode-connected PMOS loads and bleed sources, and a continuous-time comparator. The threshold DAC sits in the drawn core beside the detector loads and injects an IREF-derived current there, so threshold and signal are referred to the same node and the baseband gain drops out of their ratio. A relaxation oscillator starts on the first rising DATA edge and realigns on every later one, so the bit clock runs only while a signature is checked; its logic is static, with a defined idle state. The signature correlator is SystemVerilog, co-simulated in ngspice through Verilator. The detector, the DAC and both baseband stages form the drawn cell `afe` (layout/afe.py), which passes the kit's DRC and LVS and is simulated from its extraction in every row; the comparator, bias, oscillator and match stay schematic.
+The always-on path is a subthreshold NMOS square-law envelope detector with a matched replica, two weak-inversion baseband stages with diode-connected PMOS loads and bleed sources, and a continuous-time comparator. The threshold DAC sits in the drawn core beside the detector loads and injects an IREF-derived current there, so threshold and signal are referred to the same node and the baseband gain drops out of their ratio. A relaxation oscillator starts on the first rising DATA edge and realigns on every later one, so the bit clock runs only while a signature is checked; its trip pulse and divider race against each other, so its edges can move with the integration step (design review R16, listed in `signoff/pending`). The signature correlator is SystemVerilog, co-simulated in ngspice through Verilator. The detector, the DAC and both baseband stages form the drawn cell `afe` (layout/afe.py), which passes the kit's DRC and LVS and is simulated from its extraction in every row; the comparator, bias, oscillator and match stay schematic.
 
 ## Results
 
@@ -61,7 +61,7 @@ make receiver          # installs the Python packages, builds the correlator mod
 make test              # installs the Python packages and runs the project's own tests (pytest)
 ```
 
-`make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`: `abbwake.toml` (the specification's rows), `afe.toml` (DRC, LVS and extraction of the drawn core, and its headroom row) and `crossings.toml` (each block's short benches at the crossings of supply, temperature and passive corners). The correlator's flow runs inside the flow bench; `make flow` runs it alone. Records too long for CI are make targets: `make rf-step` (the carrier's integration step in the receiver deck), `make step-check` (the receiver's edges at the chosen step and at half of it), `make seeds` (ten further mismatch draws of the receiver at tt), `make op-table`, `make sweep` (the model's detection probability against RF power) and `make curves` (the datasheet's curves). Python packages are listed in `requirements.txt`.
+`make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`: `abbwake.toml` (the specification's rows), `afe.toml` (DRC, LVS and extraction of the drawn core, and its headroom row) and `crossings.toml` (each block's short benches at the crossings of supply, temperature and passive corners). The correlator's flow runs inside the flow bench; `make flow` runs it alone. Records too long for CI are make targets: `make rf-step` (the carrier's integration step in the receiver deck), `make step-check` (the receiver's edges at the chosen step and at half of it), `make seeds` (ten further mismatch draws of the receiver at tt), `make wake-40` (the receiver at tt on a 40-bit signature, about three CPU hours), `make op-table`, `make sweep` (the model's detection probability against RF power) and `make curves` (the datasheet's curves). Python packages are listed in `requirements.txt`.
 
 ## Ports
 
