@@ -107,7 +107,7 @@ PD is released with the static pins already set. The bias mirrors turn on at onc
 
 The threshold at the detector outputs is within 0.25 % of its final value 48 us after release at each corner, without mismatch (row threshold_settling, run S). A frame that starts 50 us or more after release is received. The receiver testbench sends its frame at 50 us, and WAKE follows 88.0 us after release at tt (run R). With the start-up path, this is shown at tt only. Run CI showed it at tt and ff_hot for the design before the start-up path.
 
-The comparator holds DATA low in power-down and for about 20 us after release, so settling does not start a frame. A DATA pulse that does start one, such as a short burst, starts the oscillator, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release, and in run C2 every receiver run that finished (tt, both tt samples, both ss_cold samples and ff_hot sample 1) reported false_start_aborted = 1.
+The comparator holds DATA low in power-down and for about 13 us after release (12.6 to 12.9 us at ss_cold, tt and ff_hot in a bench of bias and comparator alone, schematic), so settling does not start a frame; the hold acts on its output gate and draws no current in power-down. A DATA pulse that does start one, such as a short burst, starts the oscillator, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release, and in run C3 every receiver run that finished (tt, both tt samples, both ss_cold samples and ff_hot sample 1) reported false_start_aborted = 1.
 
 Frame reception
 ^^^^^^^^^^^^^^^
@@ -192,7 +192,9 @@ Each figure below names the run that made it. Minimum and maximum are taken over
    * - CI
      - The CI run of commit d7ad78c, ``signoff run`` of the configurations ``abbwake``, ``afe`` and ``crossings``, with up to 30 mismatch samples a row. This design predates the afe's start-up path and the comparator's start-up hold.
    * - C2
-     - The CI run of commit 4255c16, ``signoff run signoff/abbwake.toml`` on a clean clone, with the afe's start-up path and the comparator's start-up hold.
+     - The CI run of commit 4255c16, ``signoff run signoff/abbwake.toml`` on a clean clone, with the afe's start-up path and the comparator's first start-up hold, which pulled Y low.
+   * - C3
+     - The CI run of commit 73a3622, ``signoff run signoff/abbwake.toml`` on a clean clone, with the comparator's start-up hold on its output gate and its follower on Y; the present design.
    * - R
      - ``make curves-receiver`` (receiver testbench at tt, no mismatch sample) on commit 9e903e8, which has the afe's start-up path but not the comparator's start-up hold.
    * - D
@@ -246,19 +248,19 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - nA
      - R
    * - Power-down current
-     - PD high, with the comparator's start-up hold, six runs
-     - 11.6
-     - 18.8
-     - 24.8
-     - uA
-     - C2
+     - PD high, tt, both tt and ss_cold samples, ff_hot sample 1
+     - 0.50
+     - 5.2
+     - 89.3
+     - nA
+     - C3
    * - Wake time after PD release
-     - frame from 50 us at -44 dBm, tt, tt and ss_cold samples, ff_hot sample 1
+     - frame from 50 us at -44 dBm, tt, tt sample 1, both ss_cold samples, ff_hot sample 1
      - 87.9
      - 88.0
-     - 88.1
+     - 88.2
      - us
-     - C2
+     - C3
    * - BOOST time after PD release
      - no RF, code 0
      - 8.9
@@ -402,7 +404,7 @@ Each figure below names the run that made it. Minimum and maximum are taken over
 
 The threshold ratio is the testbench's estimate: the 14.5 codes between the balance point and the trimmed code, times the single step at the crossing code, over the '1' level. The DAC's binary weights are uneven (design notes, section Threshold DAC), and the step at the crossing code of run R is smaller than the mean step, which makes the estimate low.
 
-In run C2 the receiver woke in six of the seven receiver runs, at every corner, and gave no false wake and no wake under the supply ripple wherever a figure exists. At ff_hot sample 2 (receiver), at ff_hot (false wake) and at tt (ripple) a transient stopped with a timestep too small at an edge of the oscillator, whose logic races, and those runs gave no figure. In the same run the macro drew 11.6 to 24.8 uA in power-down, far above the specification's 100 nA, through the comparator's start-up hold: its pull-down on Y lets the input pair conduct while its tail is off. A fix is identified and not yet run, so this datasheet's power-down figure is not met by the present design. The running supply current of the oscillator and correlator is not yet measured.
+In run C3 the receiver woke in five of the seven receiver runs, at every corner, gave no false wake at any corner and no wake or DATA edge under the supply ripple at any corner, and drew at most 89.3 nA in power-down. At tt sample 2 it did not wake: 0.2 us after a falling CLK edge, as the comparator began to take DATA low at the end of the last '1' bit, the oscillator sent a 5 ns CLK pulse, and the correlator sampled bit 7 as 1 and ended the frame. At ff_hot sample 2 the check transient stopped with a timestep too small during the frame. Both come from the oscillator's logic, whose CLK node is held by a weak keeper between trips (design review R16); that fix is open, so wake at every corner and mismatch sample is not met by the present design. The threshold settles within 0.47 % by 48 us after release from the leakage balance of the DAC reference in power-down; a part whose reference has been discharged, as in the first seconds after the supply comes up, may start with its threshold up to 7 % off at ss_cold. The running supply current of the oscillator and correlator is not yet measured.
 
 Curves
 ------

@@ -104,6 +104,9 @@ Timestep too small at trips
 Race-free oscillator stopped the receiver deck
    The landed oscillator's edges change with the integration step (R16). A static redesign was built: the divider as two static latches in a Gray-code handshake, the ramp dumped while they differ, a defined idle state held by the run latch, and 53 MOS devices. On its own benches it met every oscillator and frequency-trim row at the three corners (error at most 1.2 %, first edge 0.53 UI, steps at most 2.73 %, reach down at least 30.3 %), and its edges agreed within 0.7 ns between trtol 3 and 3/8. In the receiver deck it stopped trap with a timestep too small at rising CLK edges in about half of the runs (trims, false start and frame, at tt, ss_cold and ff_hot), and at ss_cold its clock did not start in the trim at all. Solver aids each moved one failure but not the others: a shunt of 1 pA/V or a femtofarad at every node, a larger gmin, a looser reltol, a shorter maximum step, more Newton iterations, a 74 fF capacitor on the comparator's first stage and a CLK buffer. Damping trap with ``xmu=0.4`` cured it but lowered RFIN by 3.9 dB, far outside R3. With CI's time in view, the landed oscillator is kept, and the carrier runs at xtrtol 1, the setting of the landed receiver runs. R16 stays open in ``signoff/pending``.
 
+Spurious CLK pulse at the end of the last '1' bit
+   In CI's run of commit 73a3622 the receiver at tt sample 2 trimmed, aborted the false start and sampled bits 0 to 6 correctly, but did not wake. CLK fell at 87.45 us as the ramp tripped, and at 87.65 us, as the baseband difference crossed the threshold at the end of the last '1' bit and the comparator began to take DATA low (DATA crossed half VDD at 87.67 us), CLK rose for 5 ns and the supply current jumped from 6 to 20 uA. The correlator sampled bit 7 as 1 there, counted a mismatch and asserted STOP. The bench saves no internal node of the oscillator, so which path raised CLK was not found. Between trips the slave's pass gates are off and CLK is held only by its weak keeper (4 um long), so only a trip, whole or partial, can raise it; a supply or coupling disturbance from the comparator's switching at that instant is the likely trigger. It is the oscillator's race of design review R16, seen as a lost wake rather than a stopped transient. In the same run a check transient at ff_hot sample 2 stopped with a timestep too small 59.8 us into the run, during the frame; in the run of b8034fb the check at tt sample 2 had stopped at 77.4 us. The fix, static divider logic whose output is always driven, is open.
+
 Simulation
 ----------
 
@@ -182,5 +185,8 @@ Detector output capacitances (finding R11)
 Integration step of the carrier (finding R3)
    ``make rf-step`` now runs inside the receiver deck itself, with the correlator, bias, the extracted afe, the comparator and the oscillator, at tt with -44 dBm from 0.5 us, and takes RFIN's amplitude from its rms over 1.2 to 1.496 us. At ``xtrtol`` 1 the mean carrier step is 34.0 ps and RFIN is 36.5 mV peak (19.2 dB above the source's open-circuit voltage); halving the step moves RFIN by -0.04 dB, and the transient is 0.07 dB below AC. At ``xtrtol`` 2 (43.5 ps) the figures were -0.14 and -0.22 dB, so 2 misses the AC half of the check by 0.02 dB, and the carrier runs at 1. Earlier, on the schematic afe with the match for the schematic core, ``xtrtol`` 3 gave 50 ps, -0.15 and -0.23 dB, and 2 gave 43 ps, -0.11 and -0.18 dB. Because ``xtrtol`` takes whole numbers only, the carrier's step is now set by reltol at ``xtrtol`` 1. One microsecond of carrier at tt in the receiver deck of CI's run of 4255c16, rerun by hand: reltol 1e-4, 1.5e-4, 2e-4 and 3e-4 gave mean steps of 34.0, 39.2, 43.7 and 50.3 ps, RFIN rms 25.69, 25.63, 25.56 and 25.43 mV against 25.83 mV at a 17 ps maximum step, and 107, 94, 81 and 70 thousand iterations. Reltol spreads the step evenly over the carrier period, where ``xtrtol`` 2 had let it grow at the slow phases. ``make rf-step`` at reltol 3e-4 (run of this design at tt, afe extracted): mean step 50.3 ps, RFIN 35.97 mV peak, halving the step moves it by -0.12 dB, and the transient is 0.17 dB below AC, both within 0.2 dB. The receiver and false-wake checks run at reltol 3e-4; the trims, which carry no carrier, keep 1e-4, and the ripple check runs at 1e-3.
 
+Edge sequence at half the step (finding R16)
+   ``make step-check`` was run on commit b8034fb (receiver at tt, nominal, afe extracted). The run at the chosen step woke 87.97 us after release, aborted the false start, and took 2302 CPU seconds of check (1.14 million iterations). The run at half the step (reltol 3.75e-5 in the check) shared the machine with a CI run and was stopped by the bench's 150-minute limit after 70 CPU minutes, so no edge comparison was made. The oscillator's race stays open.
+
 Cost of the receiver deck (findings R4 and R8)
-   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. ``.ci/run`` on a clean clone took 71 minutes of wall time on 8 cores (4239 s, with two niced simulations of the step check beside it), of which the specification table took 64 minutes. With the start-up path and the comparator's hold the deck holds 173 MOS devices (bias 8, afe extracted 87, comparator 16, relaxosc 54, two kit buffers 8). In CI's run of commit 4255c16 on a clean clone, with two further receiver-deck simulations beside it, the receiver's check at tt took 4203 CPU seconds and 1.75 million iterations, the false-wake check at tt 1696 s and the ripple check at ss_cold 2228 s; the trims took 30 to 56 s each. That CI run took 117 minutes of wall time (exit 0), of which the specification table took 97 minutes and the faults 15 minutes; the model bench and its planted fault add about 45 CPU minutes.
+   The receiver deck now holds 152 MOS devices with the afe extracted (bias 8, afe 69, comparator 13, relaxosc 54, two kit buffers 8); with the afe as a schematic it holds 43 afe instances instead of 69. The landed deck held 126. Measured on the same kind of reduced deck, an iteration costs 1.3 ms with the afe extracted and 1.0 ms with its schematic, both under load. The landed receiver, false-wake and ripple benches were rerun at tt side by side on this machine (three at once, with up to five other simulations beside them on 8 cores): 2948, 1549 and 2641 CPU seconds. In CI's run of the new deck (eight to eleven simulations on 8 cores) the false-wake run at tt took 50 s of trims and 1674 s of check, and the ripple run at tt 53 s and 1985 s; the receiver at tt took 50 s and 3563 s (1.75 million iterations in the check). The trims from transients cost about 50 s, where the landed operating points cost several minutes, and the ripple run's own truncation tolerance now takes effect. The carrier's truncation tolerance stays at 1 (see R3), and the extracted afe adds 26 MOS devices, so a receiver run costs about 1.2 times the landed one (3613 against 2948 CPU seconds, under heavier load), not the 60 % asked; this is listed in ``signoff/pending``. ``.ci/run`` on a clean clone took 71 minutes of wall time on 8 cores (4239 s, with two niced simulations of the step check beside it), of which the specification table took 64 minutes. With the start-up path and the comparator's hold the deck holds 173 MOS devices (bias 8, afe extracted 87, comparator 16, relaxosc 54, two kit buffers 8). In CI's run of commit 4255c16 on a clean clone, with two further receiver-deck simulations beside it, the receiver's check at tt took 4203 CPU seconds and 1.75 million iterations, the false-wake check at tt 1696 s and the ripple check at ss_cold 2228 s; the trims took 30 to 56 s each. That CI run took 117 minutes of wall time (exit 0), of which the specification table took 97 minutes and the faults 15 minutes; the model bench and its planted fault add about 45 CPU minutes. One microsecond of carrier in the receiver deck at tt, rerun by hand from that run's deck, took 29,400 timepoints and 107,000 Newton iterations (3.6 a timepoint) at reltol 1e-4; neither reltol 1e-3 at the same step nor abstol 1e-10 or vntol 1e-5 lowered the iterations a timepoint, and ``perf`` put about 70 % of the time in the PSP model's evaluation and its maths library. Outside the carrier the deck is cheap: the first 36 us of the check, with PD release and no burst, took 1,518 iterations. A receiver run therefore costs its 16 us of carrier, times the iterations a microsecond, times the devices. With the carrier at reltol 3e-4 (see the record of R3), CI's run of commit b8034fb on a clean clone gave receiver checks of 2606 to 2737 CPU seconds (1.11 to 1.17 million iterations) and false-wake checks of 1244 to 1250 s, with nine simulations on 8 cores; the ripple check at tt at reltol 1e-3 took 841 s beside five other simulations. The receiver's check is thus about 0.9 of the landed receiver's 2948 s, not the 0.6 asked. In that run the specification table took 64 minutes (3828 s), against 97 minutes in the run of 4255c16. In CI's run of commit 73a3622 on a clean clone, alone on the machine, the receiver checks took 2442 to 2581 CPU seconds (1.12 to 1.17 million iterations), the false-wake checks 1111 to 1203 s and the ripple checks 762 to 814 s; the specification table took 57 minutes (3436 s), the faults 13 minutes, and the whole of .ci/run 73.5 minutes (4407 s).

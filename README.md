@@ -19,17 +19,17 @@ The always-on path is a subthreshold NMOS square-law envelope detector with a ma
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 4255c16 on 2026-12-21 (`signoff run` of `signoff/abbwake.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one. The model rows come from the Python model fed by block runs of the extracted afe.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 73a3622 on 2026-12-21 (`signoff run` of `signoff/abbwake.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one. The model rows come from the Python model fed by block runs of the extracted afe.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | wake_typical | wake at -44 dBm, tt | woke, 88.0 us after PD release | met |
-| wake_every_corner | wake at every corner, 2 samples each | woke in 5 of 6 runs (87.9 to 88.1 us); no figure at ff_hot sample 2, where a trim transient stopped with a timestep too small | open |
-| wake_latency | 100 us or less | 88.1 us worst in the 5 runs that gave a figure | open |
-| powerdown_current | 100 nA or less | 11.6 to 24.8 uA, drawn through the comparator's start-up hold (design notes) | open |
+| wake_every_corner | wake at every corner, 2 samples each | woke in 4 of 6 runs (87.9 to 88.2 us); no wake at tt sample 2, where the oscillator sent a 5 ns CLK pulse 0.2 us after a falling edge (design review R16); no figure at ff_hot sample 2, where the check transient stopped with a timestep too small | open |
+| wake_latency | 100 us or less | 88.2 us worst in the 4 runs that gave a figure | open |
+| powerdown_current | 100 nA or less | 89.3 nA worst (ff_hot sample 1) in the 5 runs that gave a figure; no figure at ff_hot sample 2 | open |
 | always_on_current | 6 uA or less, tt | 4.05 uA | met |
-| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt and ss_cold; no figure at ff_hot, where the check transient stopped with a timestep too small | open |
-| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | none at ss_cold and ff_hot; no figure at tt, where a trim transient stopped | open |
+| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt, ss_cold and ff_hot | met |
+| ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt, ss_cold and ff_hot | met |
 | baseband_psrr | 40 dB or more, 5 samples a corner | 44.5 dB (ff_hot sample 4) | met |
 | oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % | met |
 | oscillator_start | 0.25 to 0.75 UI | 0.523 to 0.526 UI | met |
@@ -50,7 +50,7 @@ Every figure below is from the CI run of `.ci/run` on a clean clone of commit 42
 | threshold_settling (project) | 5 % or less, 48 us after release | 0.47 % (ss_cold sample 2) | met |
 | detector_level_agreement (project) | 1 dB or less | 0.49 dB (ff_hot), model against the extracted afe | met |
 
-The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) are rerun by the same CI run. In the same CI run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping at least 471 mV (ss_cold), and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, `signoff/abbwake.toml` gave SIGNOFF OPEN with the five open rows below in `signoff/pending`, all three planted faults were caught, and `make test` passed 168 tests. The run took 117 minutes of wall time on 8 cores, with two further simulations beside it for its first 75 minutes. Open rows and unbuilt parts are listed in `signoff/pending` with their reasons. Most open rows come from two causes: the landed oscillator's race (design review R16), which stops the simulator in some trim and check transients, and the start-up hold's power-down current.
+The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) are rerun by the same CI run, and all three were caught. In the same CI run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping at least 471 mV (ss_cold), and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, and `make test` passed 176 tests. `signoff/abbwake.toml` passed 19 of its 22 rows and gave SIGNOFF FAIL, because the three open rows below were not yet in `signoff/pending` at that commit; they are listed there now with their reasons, and since that commit only `signoff/pending` and the documentation have changed. The run took 73.5 minutes of wall time on 8 cores (4407 s, exit 1 for that reason), of which the specification table took 57 minutes and the faults 13. The open rows come from the oscillator's race (design review R16): a 5 ns CLK pulse that lost the wake at tt sample 2, and a check transient that stopped with a timestep too small at ff_hot sample 2.
 
 ## Set-up and use
 
