@@ -489,7 +489,7 @@ def figures(case, table, values, corner_vdd):
             raise MeasurementError("the '1' level does not rise above the idle level")
         result["one_level_mv"] = (one - idle) * 1e3
         result["threshold_ratio"] = threshold / (one - idle)
-    result["trim_retries"] = values.get("coarse_retries", 0) + values.get("fine_retries", 0)
+    result["trim_retries"] = trim_retries(values)
     result["thr_code"] = values["thr_trim"]
     result["thr_step_mv"] = values["thr_step_mv"]
     result["ftrim_code"] = values["ftrim_trim"]
@@ -555,12 +555,17 @@ TRIM_FAILURES = {
 }
 
 
+def trim_retries(values):
+    """Trim transients run again after stopping short, as the deck echoed them."""
+    return values.get("coarse_retries", 0) + values.get("fine_retries", 0)
+
+
 def run_verdict(text, returncode):
     """Why a finished ngspice run gives no figure, or None; each trim retry accounts for one aborted transient."""
     values = echoed(text)
     if "trim_failed" in values:
         return f"trim failed, {TRIM_FAILURES.get(int(values['trim_failed']), 'unknown reason')}"
-    retries = values.get("coarse_retries", 0) + values.get("fine_retries", 0)
+    retries = trim_retries(values)
     aborted = text.count("simulation(s) aborted")
     if returncode != 0 or "failed to load" in text or aborted > retries:
         return f"ngspice stopped with code {returncode} after {aborted} aborted and {retries:g} retried transients"
@@ -588,8 +593,8 @@ def main():
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     try:
-        values = echoed(text)
         failure = run_verdict(text, done.returncode)
+        values = echoed(text)
     except MeasurementError as error:
         print(f"{case.name}: {error}; see {log}", file=sys.stderr)
         return 1
