@@ -24,7 +24,7 @@ SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (0.0, 70.0)
 
 # the receiver bench's 8-bit signature and the correlator bench's 40-bit one, first bit first
-SIGNATURES = {8: "10010010", 40: "1001010011010101101010011010110101010100"}
+SIGNATURES = {8: "10010100", 40: "1001010011010101101010011010110101010100"}
 # the specification sets no tolerance for the 40-bit rows, so they are judged at the strictest
 TOLERANCE = 0
 AGREEMENT_DBM = -44.0

@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -13,7 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BIT = 5e-6
 CARRIER = 750e6
 RELEASE = 2e-6
-SIGNATURE = "10010010"
+# the false start comes three bits before the frame, and a signature that repeats every three bits
+# (10010010) would still wake on a frame slipped by it (design review R26)
+SIGNATURE = "10010100"
 # the 40-bit mode's signature: a rising edge at least every three bits, few '1' bits because each
 # carrier microsecond costs about 70 thousand iterations, and not the same read backwards
 SIGNATURE_40 = "110" + "100" * 12 + "1"
@@ -56,6 +59,14 @@ CARRIER_RELTOL = 3e-4
 EDGE_SIGNALS = ("v(data)", "v(xdut.start)", "v(clk)", "v(xdut.stop)", "v(wake)")
 FTRIM_UNITS = 36.0
 
+# frame current pulled from DETN, set per corner so that digital_path's one_level_mv equals the
+# detector's '1' level at -44 dBm. the level comes from the model bench's transistor run of match and afe
+# carried on to 4.9 us and read in one_level_mv's window (67.2, 88.3 and 47.6 mV at tt, ss_cold and
+# ff_hot); the model's own window, 1.0 to 1.5 us, reads 3 to 10 % lower while the detector still rises.
+# tt keeps the current of design review R24 (66.7 mV), and ss_cold and ff_hot were scaled from a first
+# run at that current
+FRAME_CURRENT = {"tt": 68.6e-9, "ss_cold": 70.7e-9, "ff_hot": 71.0e-9}
+
 
 @dataclass
 class Scenario:
@@ -69,6 +80,7 @@ class Scenario:
     false_start: float = 0.0
     signature: str = SIGNATURE
     len40: int = 0
+    carrier: bool = True
 
 
 def bursts_of(bits, start):
@@ -85,24 +97,31 @@ def bursts_of(bits, start):
 
 
 def scenario(name):
-    if name == "receiver":
+    if name in ("receiver", "digital_path"):
         frame = RELEASE + 50e-6
         false_start = RELEASE + 35e-6
         bursts = [(false_start, false_start + 1e-6)] + bursts_of(SIGNATURE, frame)
-        return Scenario(name, -44.0, bursts, RELEASE + 100e-6, frame_start=frame, false_start=false_start)
+        return Scenario(name, -44.0, bursts, RELEASE + 100e-6, frame_start=frame, false_start=false_start,
+                        carrier=name == "receiver")
     if name == "receiver40":
         frame = RELEASE + 50e-6
         return Scenario(name, -44.0, bursts_of(SIGNATURE_40, frame), frame + 41 * BIT, frame_start=frame,
                         signature=SIGNATURE_40, len40=1)
     if name == "false_wake":
         frame = RELEASE + 40e-6
-        # bits 4 and 7 flipped, so the first mismatch comes early and no later edge restarts a frame
+        # bits 4 and 6 flipped, so the first mismatch comes early and no later edge restarts a frame
         return Scenario(name, -30.0, bursts_of("10000000", frame), frame + 30e-6, frame_start=frame)
     if name == "ripple":
         return Scenario(name, -44.0, [], RELEASE + 60e-6, ripple=30e-3)
     if name == "rf_step":
         return Scenario(name, -44.0, [(0.5e-6, 2e-6)], 1.5e-6)
     raise MeasurementError(f"unknown scenario {name}")
+
+
+def frame_current(corner):
+    if corner not in FRAME_CURRENT:
+        raise MeasurementError(f"no frame current for corner '{corner}', only for {', '.join(FRAME_CURRENT)}")
+    return FRAME_CURRENT[corner]
 
 
 def envelope(bursts, edge=EDGE):
@@ -201,7 +220,7 @@ def static_code(code):
     return [f"alterparam thr_{name}={code}" for name in ("hold", "low", "start")] + ["alterparam thr_stride=0"]
 
 
-def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator, half_step=False):
+def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator, half_step=False, current=0.0):
     amplitude = open_circuit_peak(case.power_dbm)
     supply = ["vsupply supply 0 {vsup}"]
     if case.ripple:
@@ -235,7 +254,7 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator, half
         "",
         "* antenna and match",
         f"venvelope envelope 0 pwl({envelope(case.bursts)})",
-        f"brf antenna carrier v={{rf_on * {amplitude:.6g}}} * sin({2 * np.pi * CARRIER:.10g} * time) * v(envelope)",
+        *(carrier_lines(amplitude) if case.carrier else frame_lines(current)),
         f"vac carrier 0 dc 0 ac {amplitude:.6g}",
         "rantenna antenna source 50",
         "xmatch source rfin lmatch",
@@ -262,6 +281,20 @@ def deck(case, header, netlist, corner_vdd, corner_temp, table, correlator, half
         lines += trim_control(half_step) + check_control(case, corner_vdd, corner_temp, table, half_step)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def carrier_lines(amplitude):
+    return [f"brf antenna carrier v={{rf_on * {amplitude:.6g}}} * sin({2 * np.pi * CARRIER:.10g} * time) * v(envelope)"]
+
+
+def frame_lines(current):
+    """The antenna at rest and the frame pulled from DETN with the carrier's own envelope."""
+    if not current > 0:
+        raise MeasurementError(f"the frame current must be positive, not {current:g} A")
+    return [
+        "vrf antenna carrier 0",
+        f"gframe xdut.detn 0 envelope 0 {{rf_on * {current:.6g}}}",
+    ]
 
 
 def strobe_loop(first, last, condition, result):
@@ -458,22 +491,24 @@ def figures(case, table, values, corner_vdd):
     wake_edges = crossings(time, table["v(wake)"], half)
     data_edges = crossings(time, table["v(data)"], half)
     result = {}
-    if case.name in ("receiver", "receiver40", "false_wake"):
+    if case.name in ("receiver", "receiver40", "false_wake", "digital_path"):
         # a frame ends once the correlator has asserted STOP, and only then is the wake figure read
         stop_high = table["v(xdut.stop)"][-1] > half
         woke = bool(wake_edges) and wake_edges[0] >= case.frame_start and table["v(wake)"][-1] > half
         if case.name == "false_wake" and not stop_high:
             raise MeasurementError("the correlator had not ended the frame when the run stopped")
         result["wake"] = int(woke)
-        if case.name in ("receiver", "receiver40") and wake_edges:
+        if case.name != "false_wake" and wake_edges:
             result["wake_time_us"] = (wake_edges[0] - RELEASE) * 1e6
     if case.name == "ripple":
         settled = RELEASE + SETTLE
         late = [edge for edge in data_edges if edge > settled]
         result["wake"] = int(bool(wake_edges) or bool(late))
         result["data_edges"] = len(late)
-    if case.name == "receiver":
+    if case.name in ("receiver", "digital_path"):
         result["false_start_aborted"] = int(aborted_false_start(case, table, half))
+        result["one_level_mv"] = one_level(case, table) * 1e3
+    if case.name == "receiver":
         current = table["i(vmeter)"]
         result["pd_current_na"] = mean(time, current, 0.5e-6, RELEASE - 0.1e-6) * 1e9
         # after the false start's abort and before the frame, with the oscillator idle
@@ -481,20 +516,25 @@ def figures(case, table, values, corner_vdd):
         if any(quiet[0] < edge < quiet[1] for edge in crossings(time, table["v(clk)"], half)):
             raise MeasurementError("the oscillator ran in the window of the idle current")
         result["idle_current_ua"] = mean(time, current, *quiet) * 1e6
-        difference = table["v(xdut.detp)"] - table["v(xdut.detn)"]
-        idle = mean(time, difference, case.frame_start - 4e-6, case.frame_start - 0.2e-6)
-        one = mean(time, difference, case.frame_start + 3.5e-6, case.frame_start + 4.9e-6)
-        threshold = (values["thr_trim"] - values["thr_zero"]) * values["thr_step_mv"] * 1e-3
-        if one - idle <= 0:
-            raise MeasurementError("the '1' level does not rise above the idle level")
-        result["one_level_mv"] = (one - idle) * 1e3
-        result["threshold_ratio"] = threshold / (one - idle)
+        threshold = (values["thr_trim"] - values["thr_zero"]) * values["thr_step_mv"]
+        result["threshold_ratio"] = threshold / result["one_level_mv"]
     result["trim_retries"] = trim_retries(values)
     result["thr_code"] = values["thr_trim"]
     result["thr_step_mv"] = values["thr_step_mv"]
     result["ftrim_code"] = values["ftrim_trim"]
     result["ftrim_error_pct"] = values["ftrim_error_pct"]
     return result
+
+
+def one_level(case, table):
+    """Change of DETP - DETN from the idle level before the frame to the end of its first bit."""
+    time = table["time"]
+    difference = table["v(xdut.detp)"] - table["v(xdut.detn)"]
+    idle = mean(time, difference, case.frame_start - 4e-6, case.frame_start - 0.2e-6)
+    one = mean(time, difference, case.frame_start + 3.5e-6, case.frame_start + 4.9e-6)
+    if one - idle <= 0:
+        raise MeasurementError("the '1' level does not rise above the idle level")
+    return one - idle
 
 
 def aborted_false_start(case, table, half):
@@ -531,6 +571,10 @@ def edge_sequence(table, half):
         for rising in (True, False):
             edges += [(moment, name, rising) for moment in crossings(table["time"], table[name], half, rising)]
     return sorted(edges)
+
+
+def edge_lines(table, half):
+    return [f"{moment:.9e} {name} {'rise' if rising else 'fall'}" for moment, name, rising in edge_sequence(table, half)]
 
 
 def echoed(text):
@@ -574,7 +618,7 @@ def run_verdict(text, returncode):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("scenario", choices=["receiver", "receiver40", "false_wake", "ripple", "rf_step"])
+    parser.add_argument("scenario", choices=["receiver", "receiver40", "false_wake", "ripple", "rf_step", "digital_path"])
     parser.add_argument("--half-step", action="store_true", help="run at half the integration step")
     args = parser.parse_args()
     case = scenario(args.scenario)
@@ -585,12 +629,20 @@ def main():
     correlator = folder / "correlator.spice"
     correlator.write_text((ROOT / "cells" / "correlator.spice").read_text().replace("$ROOT", str(ROOT)))
     table.unlink(missing_ok=True)
+    try:
+        current = 0.0 if case.carrier else frame_current(os.environ.get("SIGNOFF_CORNER", ""))
+        source = deck(case, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner_vdd, corner_temp,
+                      table, correlator, args.half_step, current)
+    except MeasurementError as error:
+        print(f"{case.name}: {error}", file=sys.stderr)
+        return 1
     path = folder / f"{case.name}.sp"
-    path.write_text(deck(case, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner_vdd, corner_temp,
-                         table, correlator, args.half_step))
+    path.write_text(source)
     log = folder / f"{case.name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{case.name}: ngspice took {used.ru_utime + used.ru_stime:.0f} CPU seconds", file=sys.stderr)
     text = log.read_text(errors="replace")
     try:
         failure = run_verdict(text, done.returncode)
@@ -607,12 +659,14 @@ def main():
         else:
             waveforms = read_table(table)
             result = figures(case, waveforms, values, corner_vdd)
-            lines = [f"{moment:.9e} {name} {'rise' if rising else 'fall'}"
-                     for moment, name, rising in edge_sequence(waveforms, corner_vdd / 2)]
+            lines = edge_lines(waveforms, corner_vdd / 2)
             (folder / "edges.txt").write_text("\n".join(lines) + "\n")
     except MeasurementError as error:
         print(f"{case.name}: {error}; see {log}", file=sys.stderr)
         return 1
+    if case.name == "digital_path":
+        for line in lines:
+            print(f"edge {line}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

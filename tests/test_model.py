@@ -156,7 +156,7 @@ def test_detection_needs_the_first_one_and_allows_tol_elsewhere():
     for tolerance in range(4):
         assert detection_probability(signature, 0.05, 0.05, tolerance) == pytest.approx(
             0.95 * binomial_sum(7, 0.05, tolerance))
-    # '10010010' holds two more ones and five zeros, so swapping the error sides changes the answer
+    # '10010100' holds two more ones and five zeros, so swapping the error sides changes the answer
     ones_worse = detection_probability(signature, 0.1, 0.01, 0)
     zeros_worse = detection_probability(signature, 0.01, 0.1, 0)
     assert ones_worse == pytest.approx(0.9 ** 3 * 0.99 ** 5)

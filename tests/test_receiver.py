@@ -142,14 +142,46 @@ def test_threshold_pins_hold_then_step_in_code_order():
 
 
 def test_bursts_follow_the_signature_first_bit_first():
-    bursts = receiver.bursts_of("10010010", 50e-6)
-    assert np.allclose(bursts, [(50e-6, 55e-6), (65e-6, 70e-6), (80e-6, 85e-6)], rtol=0, atol=1e-12)
+    bursts = receiver.bursts_of("10010100", 50e-6)
+    assert np.allclose(bursts, [(50e-6, 55e-6), (65e-6, 70e-6), (75e-6, 80e-6)], rtol=0, atol=1e-12)
     assert np.allclose(receiver.bursts_of("0110", 0.0), [(5e-6, 15e-6)], rtol=0, atol=1e-12)
+    case = receiver.scenario("receiver")
+    assert case.bursts[1:] == receiver.bursts_of(receiver.SIGNATURE, case.frame_start)
 
 
 def test_signature_pins_put_the_first_bit_on_sig0():
-    bits = receiver.signature_bits("10010010")
-    assert bits[:8] == [1, 0, 0, 1, 0, 0, 1, 0] and len(bits) == 40 and sum(bits[8:]) == 0
+    bits = receiver.signature_bits("10010100")
+    assert bits[:8] == [1, 0, 0, 1, 0, 1, 0, 0] and len(bits) == 40 and sum(bits[8:]) == 0
+    # SIG[7:0] = 8'b00101001
+    assert sum(bit << index for index, bit in enumerate(receiver.signature_bits(receiver.SIGNATURE))) == 0b00101001
+
+
+def slipped_frame_wakes(signature, slip):
+    """A false start read as '1', '0', '0' ahead of the frame, so the frame's first bits meet signature[slip:]."""
+    return signature.startswith("100"[:slip]) and signature[slip:] == signature[:len(signature) - slip]
+
+
+def test_a_frame_slipped_by_the_false_start_cannot_match():
+    case = receiver.scenario("receiver")
+    slip = round((case.frame_start - case.false_start) / receiver.BIT)
+    assert slip == 3
+    assert slipped_frame_wakes("10010010", slip)
+    assert not slipped_frame_wakes(receiver.SIGNATURE, slip)
+    assert receiver.scenario("digital_path").signature == receiver.SIGNATURE == "10010100"
+
+
+def test_the_signature_is_valid():
+    signature = receiver.SIGNATURE
+    assert signature[0] == "1" and len(signature) == 8
+    assert max(len(gap) for gap in signature.split("1")[1:]) <= 2
+
+
+def test_false_wake_sends_exactly_two_wrong_bits():
+    case = receiver.scenario("false_wake")
+    sent = "10000000"
+    assert case.bursts == receiver.bursts_of(sent, case.frame_start)
+    wrong = [index for index, (bit, expected) in enumerate(zip(sent, case.signature)) if bit != expected]
+    assert wrong == [3, 5] and case.tolerance == 0
 
 
 def test_envelope_has_real_edges():
@@ -230,3 +262,96 @@ def test_the_40_bit_run_reads_its_wake():
     assert result["wake_time_us"] == pytest.approx((case.frame_start + 40 * receiver.BIT - receiver.RELEASE) * 1e6, abs=0.02)
     waves["v(wake)"] = np.zeros_like(time)
     assert receiver.figures(case, waves, values, 1.2)["wake"] == 0
+
+
+def test_digital_path_figures_have_known_answers():
+    case = receiver.scenario("digital_path")
+    result = receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6, one_mv=68.0), VALUES, 1.2)
+    assert result["wake"] == 1 and result["false_start_aborted"] == 1
+    assert result["wake_time_us"] == pytest.approx(88.0, abs=0.02)
+    assert result["one_level_mv"] == pytest.approx(68.0, rel=0.01)
+    assert result["ftrim_code"] == 31.0 and result["thr_code"] == 2.0
+    assert "pd_current_na" not in result and "threshold_ratio" not in result
+
+
+def test_digital_path_frame_that_does_not_wake():
+    case = receiver.scenario("digital_path")
+    result = receiver.figures(case, table(case, stop_at=87.7e-6), VALUES, 1.2)
+    assert result["wake"] == 0 and "wake_time_us" not in result
+    early = receiver.figures(case, table(case, wake_at=30e-6, stop_at=90e-6), VALUES, 1.2)
+    assert early["wake"] == 0
+
+
+def test_digital_path_false_start_must_abort_on_its_first_sample():
+    case = receiver.scenario("digital_path")
+    missing = receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6, false_start=False), VALUES, 1.2)
+    assert missing["false_start_aborted"] == 0 and missing["wake"] == 1
+    late = table(case, wake_at=90e-6, stop_at=90e-6, abort_at=case.false_start + 9e-6)
+    late["v(clk)"][(late["time"] >= case.false_start + 8e-6) & (late["time"] < case.false_start + 8.5e-6)] = 1.2
+    assert receiver.figures(case, late, VALUES, 1.2)["false_start_aborted"] == 0
+
+
+def test_digital_path_fails_on_a_missing_column_or_level():
+    case = receiver.scenario("digital_path")
+    for name in ("v(xdut.detn)", "v(xdut.stop)", "v(clk)"):
+        waves = table(case, wake_at=90e-6, stop_at=90e-6)
+        del waves[name]
+        with pytest.raises(KeyError):
+            receiver.figures(case, waves, VALUES, 1.2)
+    with pytest.raises(MeasurementError):
+        receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6, one_mv=-5.0), VALUES, 1.2)
+
+
+def test_digital_path_is_the_receiver_frame_without_a_carrier():
+    frame = receiver.scenario("digital_path")
+    carried = receiver.scenario("receiver")
+    assert frame.bursts == carried.bursts and frame.stop == carried.stop and frame.signature == carried.signature
+    assert (frame.frame_start, frame.false_start) == (carried.frame_start, carried.false_start)
+    assert carried.carrier and not frame.carrier
+
+
+def test_digital_path_deck_pulls_the_frame_from_detn_with_the_carrier_envelope():
+    frame = receiver.scenario("digital_path")
+    text = receiver.deck(frame, "header.spice", "netlist.spice", 1.08, 0.0, "table.txt", "correlator.spice",
+                         current=70e-9)
+    lines = text.splitlines()
+    assert "gframe xdut.detn 0 envelope 0 {rf_on * 7e-08}" in lines and "vrf antenna carrier 0" in lines
+    assert not any(line.startswith("brf ") or "pulse(" in line for line in lines)
+    assert f"venvelope envelope 0 pwl({receiver.envelope(frame.bursts)})" in lines
+    carried = receiver.deck(receiver.scenario("receiver"), "header.spice", "netlist.spice", 1.08, 0.0, "table.txt",
+                            "correlator.spice").splitlines()
+    assert not any(line.startswith("gframe") for line in carried)
+    assert any(line.startswith("brf antenna carrier") for line in carried)
+    assert [line for line in lines if not line.startswith(("gframe", "vrf", "brf", "*"))] == \
+        [line for line in carried if not line.startswith(("gframe", "vrf", "brf", "*"))]
+
+
+def test_digital_path_checks_at_the_receiver_setting():
+    control = receiver.check_control(receiver.scenario("digital_path"), 1.32, 70.0, "table.txt")
+    assert "option reltol=0.0003" in control and "option method=trap" in control
+    assert "tran 0.5n 0.000102 0 100n" in control and "linearize" in control
+    assert "alterparam rf_on=1" in control and not any("xtrtol" in line for line in control)
+
+
+def test_frame_current_per_corner_and_an_unknown_corner_fails():
+    assert receiver.frame_current("tt") == pytest.approx(68.6e-9)
+    assert set(receiver.FRAME_CURRENT) == {"tt", "ss_cold", "ff_hot"}
+    assert all(10e-9 < current < 200e-9 for current in receiver.FRAME_CURRENT.values())
+    for corner in ("ss_hot", "", "TT"):
+        with pytest.raises(MeasurementError):
+            receiver.frame_current(corner)
+    for current in (0.0, -68.6e-9):
+        with pytest.raises(MeasurementError):
+            receiver.frame_lines(current)
+
+
+def test_edge_lines_are_in_time_order():
+    case = receiver.scenario("digital_path")
+    waves = table(case, wake_at=90e-6, stop_at=89.9e-6, clk_edges=[87.66e-6])
+    edges = [line.split() for line in receiver.edge_lines(waves, 0.6)]
+    times = [float(moment) for moment, _, _ in edges]
+    assert times == sorted(times) and all(len(edge) == 3 for edge in edges)
+    clock = [(float(moment), kind) for moment, name, kind in edges if name == "v(clk)"]
+    assert clock[-2][1] == "rise" and clock[-2][0] == pytest.approx(87.655e-6, abs=1e-12)
+    assert clock[-1][1] == "fall" and clock[-1][0] == pytest.approx(88.655e-6, abs=1e-12)
+    assert edges[-1][1:] == ["v(wake)", "rise"]

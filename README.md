@@ -79,7 +79,7 @@ make test              # installs the Python packages and runs the project's own
 | WAKE | output | asserted on a match, held until PD is asserted |
 | DATA, CLK | output | comparator output and bit clock, for test |
 
-A valid signature starts with '1' and has a rising edge at least every three bits. The benches use 10010010 (first bit first), that is SIG[7:0] = 8'b01001001.
+A valid signature starts with '1' and has a rising edge at least every three bits. The receiver benches use 10010100 (first bit first), that is SIG[7:0] = 8'b00101001, which does not repeat at the three bits between their false start and their frame (design review R26). The correlator's own benches use 10010010, that is SIG[7:0] = 8'b01001001.
 
 ## Layout of the repository
 
