@@ -81,11 +81,11 @@ while $pass le 2
   alterparam code=32
   reset
   option temp=$trun
-  tran 2n 12u
+  tran 2n 14u
   meas tran rise1 when v(clk)=0.6 rise=1
-  meas tran fall1 when v(clk)=0.6 fall=1
-  let frequency = 0.5 / (fall1 - rise1)
-  let period = 2 * (fall1 - rise1)
+  meas tran rise2 when v(clk)=0.6 rise=2
+  let frequency = 1 / (rise2 - rise1)
+  let period = rise2 - rise1
   set period32 = $&period
   set f32 = $&frequency
 
@@ -102,11 +102,11 @@ while $pass le 2
       alterparam code=$code
       reset
       option temp=$trun
-      let stop = 1.4u + 1.15 * $period32 * (36 + $code) / 68
+      let stop = 1.4u + 1.7 * $period32 * (33 + $code) / 65
       tran 2n $&stop
       meas tran rise1 when v(clk)=0.6 rise=1
-      meas tran fall1 when v(clk)=0.6 fall=1
-      let frequency = 0.5 / (fall1 - rise1)
+      meas tran rise2 when v(clk)=0.6 rise=2
+      let frequency = 1 / (rise2 - rise1)
       set frequency = $&frequency
     end
     let adjacent = $previouscode + 1

@@ -66,14 +66,14 @@ alterparam vdd=1.2
 alterparam code=32
 reset
 option temp=27
-tran 2n 12u
+tran 2n 14u
 meas tran rise1 when v(clk)=0.6 rise=1
-meas tran fall1 when v(clk)=0.6 fall=1
-let period = 2 * (fall1 - rise1)
+meas tran rise2 when v(clk)=0.6 rise=2
+let period = rise2 - rise1
 set period32 = $&period
 
-* linear prediction of the code, C(k) proportional to 35 + k units
-let guess = floor((35 + 32) * 5u / $period32 - 35 + 0.5)
+* linear prediction of the code, C(k) proportional to 33 + k units, parasitics included
+let guess = floor((33 + 32) * 5u / $period32 - 33 + 0.5)
 if guess < 0
   let guess = 0
 end
@@ -91,11 +91,11 @@ while $steps < 8
   alterparam code=$code
   reset
   option temp=27
-  let stop = 1.4u + 1.15 * $period32 * (36 + $code) / 68
+  let stop = 1.4u + 1.7 * $period32 * (33 + $code) / 65
   tran 2n $&stop
   meas tran rise1 when v(clk)=0.6 rise=1
-  meas tran fall1 when v(clk)=0.6 fall=1
-  let frequency = 0.5 / (fall1 - rise1)
+  meas tran rise2 when v(clk)=0.6 rise=2
+  let frequency = 1 / (rise2 - rise1)
   let error = abs(frequency - 200k)
   if error < $besterror
     set besterror = $&error

@@ -13,8 +13,14 @@ xref IREF IREF VSS VSS sg13_lv_nmos w=4u l=4u
 xpass NB PDB IREF VSS sg13_lv_nmos w=0.5u l=0.13u
 xclampn NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* pmos reference, 0.25 uA
-xsinkp PB NB VSS VSS sg13_lv_nmos w=1u l=4u
+* oscillator branch
+* its own switch and filter from IREF, so the comparator's kicks on NB never reach the ramp current
+xpassosc NO PDB IREF VSS sg13_lv_nmos w=0.5u l=0.13u
+xclamposc NO PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcaposc NO VSS cap_cmim w=10u l=10u
+
+* pmos reference for the oscillator, 0.25 uA
+xsinkp PB NO VSS VSS sg13_lv_nmos w=1u l=4u
 xdiodep PB PB VDD VDD sg13_lv_pmos w=4u l=2u
 xclampp PB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
