@@ -74,14 +74,14 @@ xclkn CLK below VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 * ramp dump latch
 * set by the trip and held until the clock comparator sees the ramp under half,
 * so the ramp restarts from VSS whatever the comparators' delays
-xdumpp1 dump tripped_n VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xdumpp2 dump dump_n VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xdumpn1 dump tripped_n dumpmid VSS sg13_lv_nmos w=0.6u l=0.2u
-xdumpn2 dumpmid dump_n VSS VSS sg13_lv_nmos w=0.6u l=0.2u
-xholdp1 dump_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xholdp2 dump_n dump VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xholdn1 dump_n CLK holdmid VSS sg13_lv_nmos w=0.6u l=0.2u
-xholdn2 holdmid dump VSS VSS sg13_lv_nmos w=0.6u l=0.2u
+xdumpp1 dump tripped_n VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xdumpp2 dump dump_n VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xdumpn1 dump tripped_n dumpmid VSS sg13_lv_nmos w=0.3u l=0.2u
+xdumpn2 dumpmid dump_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xholdp1 dump_n CLK VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xholdp2 dump_n dump VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xholdn1 dump_n CLK holdmid VSS sg13_lv_nmos w=0.3u l=0.2u
+xholdn2 holdmid dump VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 
 * ramp reset
 * driven from dump_n, which falls only once the latch has flipped; a dump switch on the latch's
@@ -97,7 +97,7 @@ xdumpalign ramp align VSS VSS sg13_lv_nmos w=2u l=0.13u
 xdumpidle ramp run_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * data edge delay
-xdatap data_n DATA VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xdatap data_n DATA VDD VDD sg13_lv_pmos w=0.4u l=0.2u
 xdatan data_n DATA VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 * one pb unit into 73.5 fF, so delayed reaches the gates' threshold about 150 ns after a rising edge
 xdelaysource delaymid PB VDD VDD sg13_lv_pmos w=4u l=2u
@@ -108,31 +108,31 @@ xdelayreset delayed data_n VSS VSS sg13_lv_nmos w=0.3u l=1u
 xcdelay delayed VSS cap_cmim w=7u l=7u
 
 * align pulse on each rising data edge
-xalignp1 alignmid data_n VDD VDD sg13_lv_pmos w=1u l=0.2u
-xalignp2 align delayed alignmid VDD sg13_lv_pmos w=1u l=0.2u
+xalignp1 alignmid data_n VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xalignp2 align delayed alignmid VDD sg13_lv_pmos w=0.6u l=0.2u
 xalignn1 align data_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xalignn2 align delayed VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 
 * start pulse, the align pulse of an idle oscillator
-xstartp1 startmid1 data_n VDD VDD sg13_lv_pmos w=1u l=0.2u
-xstartp2 startmid2 delayed startmid1 VDD sg13_lv_pmos w=1u l=0.2u
-xstartp3 START run startmid2 VDD sg13_lv_pmos w=1u l=0.2u
+xstartp1 startmid1 data_n VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xstartp2 startmid2 delayed startmid1 VDD sg13_lv_pmos w=0.6u l=0.2u
+xstartp3 START run startmid2 VDD sg13_lv_pmos w=0.6u l=0.2u
 xstartn1 START data_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xstartn2 START delayed VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xstartn3 START run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 
 * run latch
 * set once delayed rises, which ends the start pulse first; stop and power-down win
-xidlep1 idlemid delayed VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xidlep2 idle run idlemid VDD sg13_lv_pmos w=0.6u l=0.2u
+xidlep1 idlemid delayed VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xidlep2 idle run idlemid VDD sg13_lv_pmos w=0.4u l=0.2u
 xidlen1 idle delayed VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xidlen2 idle run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xrunp1 runmid1 STOP VDD VDD sg13_lv_pmos w=0.9u l=0.2u
-xrunp2 runmid2 PD runmid1 VDD sg13_lv_pmos w=0.9u l=0.2u
-xrunp3 run idle runmid2 VDD sg13_lv_pmos w=0.9u l=0.2u
+xrunp1 runmid1 STOP VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xrunp2 runmid2 PD runmid1 VDD sg13_lv_pmos w=0.6u l=0.2u
+xrunp3 run idle runmid2 VDD sg13_lv_pmos w=0.6u l=0.2u
 xrunn1 run STOP VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xrunn2 run PD VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xrunn3 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xrunbp run_n run VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xrunbp run_n run VDD VDD sg13_lv_pmos w=0.4u l=0.2u
 xrunbn run_n run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 .ends relaxosc
