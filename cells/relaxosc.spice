@@ -17,6 +17,10 @@ xrsilupper reference upper VSS rsil w=0.5u l=80.3u b=49
 xrhighupper upper half VSS rhigh w=0.5u l=23.05u b=0
 xrsillower half lower VSS rsil w=0.5u l=80.3u b=49
 xrhighlower lower VSS VSS rhigh w=0.5u l=23.05u b=0
+* 150 fF on each tap, so the dump's kick through the comparators' gates moves neither, and Newton
+* steps at a trip no longer carry the poly resistors outside their model's voltage range
+xcreference reference VSS cap_cmim w=10u l=10u
+xchalf half VSS cap_cmim w=10u l=10u
 
 * ramp capacitor
 * 32 units of 7 x 7 um
