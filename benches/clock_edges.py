@@ -56,8 +56,8 @@ def read_plan(path):
             raise MeasurementError(f"{path}:{number}: unreadable number '{words[1]}'") from None
     if set(values) != {"supply", "stop"} or not (values["supply"] > 0 and values["stop"] > 0):
         raise MeasurementError(f"{path} needs one positive supply and one positive stop")
-    if len(windows) < 2 or windows[0] != "reference":
-        raise MeasurementError(f"{path} needs the reference window and an event after it")
+    if len(windows) < 3 or windows[:2] != ["start", "reference"]:
+        raise MeasurementError(f"{path} needs the start and reference windows and an event after them")
     return Plan(values["supply"], values["stop"], windows)
 
 
@@ -72,10 +72,10 @@ def clock_rises(time, clk, level):
     return rises[width >= RUNT], rises[width < RUNT]
 
 
-def expected_rises(starts, ends, latency, period):
-    """Expected CLK rises as (time, optional), a latency and then one period apart in each window."""
+def expected_rises(starts, ends, latencies, period):
+    """Expected CLK rises as (time, optional), a window's latency and then one period apart in each window."""
     found = []
-    for start, end in zip(starts, ends):
+    for start, end, latency in zip(starts, ends, latencies):
         moment = start + latency
         while moment < end:
             found.append((moment, moment > end - OPTIONAL))
@@ -97,7 +97,8 @@ def match(expected, observed):
 
 
 def judge(table, plan):
-    """Wrong CLK rises of one transient, expected from the latency and period of its own reference window."""
+    """Wrong CLK rises of one transient, expected from the latency and period of its own reference window,
+    which follows a clean realigning edge."""
     for name in ("time", "v(data)", "v(clk)"):
         if name not in table:
             raise MeasurementError(f"the waveform holds no {name}")
@@ -118,27 +119,34 @@ def judge(table, plan):
         verdict.stopped = time[-1]
         verdict.unreached = planned - len(ends)
         verdict.wrong = verdict.unreached
-    if not ends:
+    # a stop before the reference window ends leaves nothing to judge by, and every window counts
+    if len(ends) < 2:
+        verdict.unreached = verdict.wrong = planned
         return verdict
 
     full, runts = clock_rises(time, clk, level)
     full, runts = full[full < ends[-1]], runts[runts < ends[-1]]
-    reference = full[(full >= edges[0]) & (full < ends[0])]
+    reference = full[(full >= edges[1]) & (full < ends[1])]
     if reference.size < 3:
         raise MeasurementError(f"the reference window holds {reference.size} CLK rises, fewer than three")
     verdict.reference = list(reference)
-    verdict.latency = reference[0] - edges[0]
+    verdict.latency = reference[0] - edges[1]
     verdict.period = (reference[-1] - reference[0]) / (reference.size - 1)
 
+    # the start from idle has a latency of its own, because the oscillator's bias comes up with it,
+    # so its first rise sets it and only the later ones are checked
+    started = full[(full >= edges[0]) & (full < ends[0])]
+    latencies = [started[0] - edges[0] if started.size else verdict.latency] + [verdict.latency] * (len(ends) - 1)
+
     # a runt counts once and matches no expected rise
-    missing, extra = match(expected_rises(verdict.starts, ends, verdict.latency, verdict.period), full)
+    missing, extra = match(expected_rises(verdict.starts, ends, latencies, verdict.period), full)
     verdict.faults = sorted(
         [(moment, "missing") for moment in missing]
         + [(moment, "extra") for moment in extra]
         + [(moment, "runt") for moment in runts]
     )
     verdict.wrong += len(verdict.faults)
-    verdict.events = len(ends) - 1
+    verdict.events = len(ends) - 2
     return verdict
 
 

@@ -59,19 +59,25 @@ compose phases values 0.02 0.5 0.95
 compose slopes values 1n 100n 1u
 let shifts = 50n * (vector(11) - 5)
 let sharp = 2n
-let total = 2 + 2 * length(phases) * length(slopes) + 2 * (length(shifts) + 1)
+let total = 4 + 2 * length(phases) * length(slopes) + 2 * (length(shifts) + 1)
 let starts = vector(total)
 let widths = vector(total)
 echo "supply $&supply" > clock_edges_plan.txt
 
-* reference, three bits high
+* start from idle, then a clean realigning edge and three bits high for the reference
 let rise = 1.2u
 let starts[0] = rise
 let widths[0] = sharp
-let starts[1] = rise + latency + 2.5 * period
+let starts[1] = rise + latency + 0.75 * period
 let widths[1] = sharp
+echo "window start" >> clock_edges_plan.txt
+let rise = rise + latency + 1.75 * period
+let starts[2] = rise
+let widths[2] = sharp
+let starts[3] = rise + latency + 2.5 * period
+let widths[3] = sharp
 let next = rise + latency + 2.75 * period
-let k = 2
+let k = 4
 echo "window reference" >> clock_edges_plan.txt
 
 * falling edges after a clock rise; each next rise comes a quarter period from the trips of either form

@@ -43,7 +43,7 @@ BASEBAND_RELTOL = 1e-3
 # trim timing: bias and the threshold reference settle, then DATA is forced high by the lowest
 # threshold so the clock runs two bits, then the threshold code climbs (and falls back) in steps
 SETTLE = 30e-6
-FREE_RUN = 12e-6
+FREE_RUN = 16e-6
 DWELL = 1.5e-6
 STEPS = 33
 COARSE_STRIDE = 4
@@ -57,7 +57,7 @@ RELTOL = 1e-4
 # microsecond of carrier; the check of R3 at the chosen setting is make rf-step
 CARRIER_RELTOL = 3e-4
 EDGE_SIGNALS = ("v(data)", "v(xdut.start)", "v(clk)", "v(xdut.stop)", "v(wake)")
-FTRIM_UNITS = 36.0
+FTRIM_UNITS = 33.0
 
 # frame current pulled from DETN, set per corner so that digital_path's one_level_mv equals the
 # detector's '1' level at -44 dBm. the level comes from the model bench's transistor run of match and afe

@@ -17,10 +17,12 @@ xrsilupper reference upper VSS rsil w=0.5u l=80.3u b=49
 xrhighupper upper half VSS rhigh w=0.5u l=23.05u b=0
 xrsillower half lower VSS rsil w=0.5u l=80.3u b=49
 xrhighlower lower VSS VSS rhigh w=0.5u l=23.05u b=0
-* 150 fF on each tap, so the dump's kick through the comparators' gates moves neither, and Newton
-* steps at a trip no longer carry the poly resistors outside their model's voltage range
-xcreference reference VSS cap_cmim w=10u l=10u
-xchalf half VSS cap_cmim w=10u l=10u
+* about 150 fF on each tap, so the dump's kick through the comparators' gates moves neither.
+* the small capacitors here are pmos in accumulation (gate above its well at VSS): each cmim carries
+* a 55 mohm series resistor whose node trapezoidal integration cannot damp, and with a dozen of them
+* around the ramp the solver stopped at trips
+xcreference VSS reference VSS VSS sg13_lv_pmos w=4u l=4u
+xchalf VSS half VSS VSS sg13_lv_pmos w=4u l=4u
 
 * ramp capacitor
 * 32 units of 7 x 7 um
@@ -49,12 +51,13 @@ xtripref tripamp reference tailtrip tailtrip sg13_lv_pmos w=4u l=1u
 xtripdiode tripmirror tripmirror VSS VSS sg13_lv_nmos w=2u l=2u
 xtripmirror tripamp tripmirror VSS VSS sg13_lv_nmos w=2u l=2u
 * second stage, tripped_n falls once the ramp passes the reference
-xtripgain tripped_n tripamp VSS VSS sg13_lv_nmos w=2u l=0.5u
+xtripgain tripped_n tripamp tripfoot VSS sg13_lv_nmos w=2u l=0.5u
 xtripload tripped_n PB rail VDD sg13_lv_pmos w=4u l=2u
 * idle levels
-* both outputs sit low while idle, so the gain devices see no drain voltage and leak nothing
+* the foot opens while idle, so the gain device leaks nothing from the idle pull-up
+xtripfoot tripfoot run VSS VSS sg13_lv_nmos w=1u l=0.2u
 xtripclamp tripamp run_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xtripidle tripped_n run_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xtripidle tripped_n run VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 
 * clock comparator, ramp against half the reference
 xtailhalf tailhalf PB rail VDD sg13_lv_pmos w=8u l=2u
@@ -76,40 +79,62 @@ xclkp CLK below VDD VDD sg13_lv_pmos w=1u l=0.2u
 xclkn CLK below VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 
 * ramp dump latch
-* set by the trip and held until the clock comparator sees the ramp under half,
-* so the ramp restarts from VSS whatever the comparators' delays
-xdumpp1 dump tripped_n VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xdumpp2 dump dump_n VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xdumpn1 dump tripped_n dumpmid VSS sg13_lv_nmos w=0.3u l=0.2u
-xdumpn2 dumpmid dump_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xholdp1 dump_n CLK VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xholdp2 dump_n dump VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xholdn1 dump_n CLK holdmid VSS sg13_lv_nmos w=0.3u l=0.2u
-xholdn2 holdmid dump VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+* set by the trip and held for a fixed time, so the ramp restarts from VSS whatever the comparators'
+* delays; the run input clears it while idle. long devices slow its regeneration to a few ns, because
+* a sub-nanosecond flip stopped the solver at trips
+xdumpp1 dump tripped_n VDD VDD sg13_lv_pmos w=0.4u l=1u
+xdumpp2 dump dump_n VDD VDD sg13_lv_pmos w=0.4u l=1u
+xdumpn1 dump tripped_n dumpmid VSS sg13_lv_nmos w=0.3u l=1u
+xdumpn2 dumpmid dump_n VSS VSS sg13_lv_nmos w=0.3u l=1u
+xholdp1 dump_n expired_n VDD VDD sg13_lv_pmos w=0.4u l=1u
+xholdp2 dump_n dump VDD VDD sg13_lv_pmos w=0.4u l=1u
+xholdp3 dump_n run VDD VDD sg13_lv_pmos w=0.4u l=1u
+xholdn1 dump_n expired_n holdmid1 VSS sg13_lv_nmos w=0.3u l=1u
+xholdn2 holdmid1 dump holdmid2 VSS sg13_lv_nmos w=0.3u l=1u
+xholdn3 holdmid2 run VSS VSS sg13_lv_nmos w=0.3u l=1u
+
+* hold time
+* one pb unit into about 80 fF from the clock's fall, about 150 ns, ten time constants of the dump at
+* code 63. CLK, not the latch, runs the timer, so the timer's expiry cannot undo itself and leave the
+* latch at mid-rail, and hold charges to the rail before CLK clears it half a ramp later
+xholdsource holdsource PB rail VDD sg13_lv_pmos w=4u l=2u
+xholdswitch hold CLK holdsource VDD sg13_lv_pmos w=0.6u l=0.2u
+xholdreset hold CLK VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xholdidle hold run_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xchold VSS hold VSS VSS sg13_lv_pmos w=3u l=3u
+xexpiredp expired_n hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xexpiredn expired_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 
 * ramp reset
-* driven from dump_n, which falls only once the latch has flipped; a dump switch on the latch's
-* own node started to discharge the ramp before the latch flipped, and at 70 C the trip comparator
-* and the switch then held the ramp at the reference
+* driven from dump_n, which falls only once the latch has flipped; a switch on the latch's own node
+* began to discharge the ramp before the latch flipped, and at 70 C the trip comparator and the
+* switch then held the ramp at the reference
 xdumpbp dumpgate dump_n VDD VDD sg13_lv_pmos w=1u l=0.2u
 xdumpbn dumpgate dump_n VSS VSS sg13_lv_nmos w=0.5u l=0.2u
-* 2 ns into 7.2 pF at code 63
-xdump ramp dumpgate VSS VSS sg13_lv_nmos w=3u l=0.13u
+* 15 ns into 7.2 pF at code 63; a faster dump kicked the bias hard enough to stop the solver at trips
+xdump ramp dumpgate VSS VSS sg13_lv_nmos w=1u l=0.13u
 * realignment, held for the whole align pulse
-xdumpalign ramp align VSS VSS sg13_lv_nmos w=2u l=0.13u
+xdumpalign ramp align VSS VSS sg13_lv_nmos w=1u l=0.13u
 * idle hold
 xdumpidle ramp run_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
+* data input
+* schmitt trigger, so a slow falling edge crosses the align and start gates once and fast
+xdatap1 datapmid DATA VDD VDD sg13_lv_pmos w=0.4u l=0.5u
+xdatap2 data_n DATA datapmid VDD sg13_lv_pmos w=0.4u l=0.5u
+xdatapf datapmid data_n VSS VDD sg13_lv_pmos w=0.4u l=0.5u
+xdatan1 datanmid DATA VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xdatan2 data_n DATA datanmid VSS sg13_lv_nmos w=0.3u l=0.5u
+xdatanf datanmid data_n VDD VSS sg13_lv_nmos w=0.3u l=0.5u
+
 * data edge delay
-xdatap data_n DATA VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xdatan data_n DATA VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-* one pb unit into 73.5 fF, so delayed reaches the gates' threshold about 150 ns after a rising edge
+* one pb unit into about 80 fF, so delayed reaches the gates' threshold about 150 ns after a rising edge
 xdelaysource delaymid PB VDD VDD sg13_lv_pmos w=4u l=2u
 xdelayswitch delayed data_n delaymid VDD sg13_lv_pmos w=0.6u l=0.2u
 * slow discharge, so delayed falls only once data_n is fully high and a falling edge of any slope
 * leaves align low
 xdelayreset delayed data_n VSS VSS sg13_lv_nmos w=0.3u l=1u
-xcdelay delayed VSS cap_cmim w=7u l=7u
+xcdelay VSS delayed VSS VSS sg13_lv_pmos w=3u l=3u
 
 * align pulse on each rising data edge
 xalignp1 alignmid data_n VDD VDD sg13_lv_pmos w=0.6u l=0.2u
@@ -127,16 +152,16 @@ xstartn3 START run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 
 * run latch
 * set once delayed rises, which ends the start pulse first; stop and power-down win
-xidlep1 idlemid delayed VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xidlep2 idle run idlemid VDD sg13_lv_pmos w=0.4u l=0.2u
-xidlen1 idle delayed VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xidlen2 idle run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xrunp1 runmid1 STOP VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xrunp2 runmid2 PD runmid1 VDD sg13_lv_pmos w=0.6u l=0.2u
-xrunp3 run idle runmid2 VDD sg13_lv_pmos w=0.6u l=0.2u
-xrunn1 run STOP VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xrunn2 run PD VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xrunn3 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xidlep1 idlemid delayed VDD VDD sg13_lv_pmos w=0.4u l=0.5u
+xidlep2 idle run idlemid VDD sg13_lv_pmos w=0.4u l=0.5u
+xidlen1 idle delayed VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xidlen2 idle run VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xrunp1 runmid1 STOP VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+xrunp2 runmid2 PD runmid1 VDD sg13_lv_pmos w=0.6u l=0.5u
+xrunp3 run idle runmid2 VDD sg13_lv_pmos w=0.6u l=0.5u
+xrunn1 run STOP VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xrunn2 run PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xrunn3 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xrunbp run_n run VDD VDD sg13_lv_pmos w=0.4u l=0.2u
 xrunbn run_n run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 .ends relaxosc

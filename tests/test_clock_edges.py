@@ -9,10 +9,13 @@ from waveform import MeasurementError, read_table
 SUPPLY = 1.2
 PERIOD = 4.8e-6
 LATENCY = 2.3e-6
+# the start from idle comes later than a realigned clock
+START_LATENCY = LATENCY + 70e-9
 FIRST = 1.2e-6
-# reference window, two falling-edge windows, one ending on a shifted rise, and the last window
-LENGTHS = [LATENCY + 2.75 * PERIOD, 2 * PERIOD, LATENCY + 1.75 * PERIOD, 2 * PERIOD - 250e-9, 2 * PERIOD]
-LABELS = ["reference", "fall 0.5 1e-06", "fall 0.95 1e-09", "realign -2.5e-07", "last"]
+# start from idle, reference window, two falling-edge windows, one ending on a shifted rise, and the last window
+LENGTHS = [START_LATENCY + 1.75 * PERIOD, LATENCY + 2.75 * PERIOD, 2 * PERIOD, LATENCY + 1.75 * PERIOD,
+           2 * PERIOD - 250e-9, 2 * PERIOD]
+LABELS = ["start", "reference", "fall 0.5 1e-06", "fall 0.95 1e-09", "realign -2.5e-07", "last"]
 
 
 def data_rises(lengths=LENGTHS):
@@ -26,8 +29,9 @@ def stop_of(lengths=LENGTHS):
 def expected(lengths=LENGTHS):
     rises = data_rises(lengths)
     ends = rises[1:] + [stop_of(lengths)]
-    return [start + LATENCY + k * PERIOD for start, end in zip(rises, ends) for k in range(4)
-            if start + LATENCY + k * PERIOD < end]
+    latencies = [START_LATENCY] + [LATENCY] * (len(rises) - 1)
+    return [start + latency + k * PERIOD for start, end, latency in zip(rises, ends, latencies) for k in range(4)
+            if start + latency + k * PERIOD < end]
 
 
 def ramps(transitions, stop, step=20e-9):
@@ -75,22 +79,23 @@ def test_a_clean_clock_has_no_wrong_edge_and_gives_its_period(tmp_path):
     for width in (100e-9, PERIOD / 2):
         verdict = judge(tmp_path, expected(), width=width)
         assert verdict.wrong == 0 and verdict.faults == []
-        assert verdict.events == len(LENGTHS) - 1
+        assert verdict.events == len(LENGTHS) - 2
         assert verdict.period == pytest.approx(PERIOD, rel=1e-4)
         assert verdict.latency == pytest.approx(LATENCY, rel=1e-3)
 
 
 def test_each_wrong_edge_counts_once_and_a_shift_twice(tmp_path):
     rises = expected()
-    extra = rises[4] + 0.5 * PERIOD
-    runt = (rises[6] + 0.3 * PERIOD, 5e-9)
+    extra = rises[6] + 0.5 * PERIOD
+    runt = (rises[8] + 0.3 * PERIOD, 5e-9)
     cases = {
         "extra": (sorted(rises + [extra]), 1),
-        "missing": (rises[:5] + rises[6:], 1),
+        "missing": (rises[:7] + rises[8:], 1),
         "runt": (rises + [runt], 1),
-        "shifted": (rises[:7] + [rises[7] + 80e-9] + rises[8:], 2),
-        "within the match": (rises[:7] + [rises[7] - 40e-9] + rises[8:], 0),
-        "all four": (rises[:5] + [rises[6], runt, rises[7] + 80e-9, extra] + rises[8:], 5),
+        "shifted": (rises[:9] + [rises[9] + 80e-9] + rises[10:], 2),
+        "within the match": (rises[:9] + [rises[9] - 40e-9] + rises[10:], 0),
+        "all four": (rises[:7] + [rises[8], runt, rises[9] + 80e-9, extra] + rises[10:], 5),
+        "second rise of the start moved": (rises[:1] + [rises[1] + 80e-9] + rises[2:], 2),
     }
     for name, (clock, count) in cases.items():
         verdict = judge(tmp_path, clock)
@@ -101,9 +106,9 @@ def test_each_wrong_edge_counts_once_and_a_shift_twice(tmp_path):
 
 def test_a_rise_just_before_a_realigning_edge_is_optional(tmp_path):
     for before, required in ((30e-9, False), (70e-9, True)):
-        lengths = LENGTHS[:3] + [LATENCY + PERIOD + before] + LENGTHS[4:]
+        lengths = LENGTHS[:4] + [LATENCY + PERIOD + before] + LENGTHS[5:]
         rises = expected(lengths)
-        late = data_rises(lengths)[4] - before
+        late = data_rises(lengths)[5] - before
         assert any(abs(rise - late) < 1e-12 for rise in rises)
         present = judge(tmp_path, rises, lengths=lengths)
         absent = judge(tmp_path, [rise for rise in rises if abs(rise - late) > 1e-12], lengths=lengths)
@@ -113,20 +118,24 @@ def test_a_rise_just_before_a_realigning_edge_is_optional(tmp_path):
 
 def test_a_stopped_transient_counts_every_window_it_did_not_finish(tmp_path):
     rises = expected()
-    stopped = data_rises()[2] + 0.5 * PERIOD
+    stopped = data_rises()[3] + 0.5 * PERIOD
     verdict = judge(tmp_path, rises, until=stopped)
     assert verdict.unreached == 3 and verdict.wrong == 3 and verdict.events == 1
     assert verdict.stopped == pytest.approx(stopped, abs=20e-9)
-    shifted = rises[:3] + [rises[3] + 80e-9] + rises[4:]
+    shifted = rises[:5] + [rises[5] + 80e-9] + rises[6:]
     assert judge(tmp_path, shifted, until=stopped).wrong == 5
-    assert judge(tmp_path, rises, until=FIRST + 0.5 * PERIOD).wrong == len(LENGTHS)
+    for early in (FIRST + 0.5 * PERIOD, data_rises()[1] + PERIOD):
+        assert judge(tmp_path, rises, until=early).wrong == len(LENGTHS)
 
 
 def test_missing_garbled_or_short_inputs_fail(tmp_path):
     with pytest.raises(MeasurementError):
         clock_edges.read_plan(tmp_path / "none")
-    for text in ("supply 1.2\nwindow reference\nwindow last\n", "supply 1.2\nwindow last\nwindow last\nstop 1e-3\n",
-                 "supply 1.2\nwindow reference\nwindow last\nstop soon\n", "volts 1.2\nwindow reference\nwindow last\nstop 1e-3\n"):
+    for text in ("supply 1.2\nwindow start\nwindow reference\nwindow last\n",
+                 "supply 1.2\nwindow reference\nwindow start\nwindow last\nstop 1e-3\n",
+                 "supply 1.2\nwindow start\nwindow reference\nstop 1e-3\n",
+                 "supply 1.2\nwindow start\nwindow reference\nwindow last\nstop soon\n",
+                 "volts 1.2\nwindow start\nwindow reference\nwindow last\nstop 1e-3\n"):
         (tmp_path / "bad").write_text(text)
         with pytest.raises(MeasurementError):
             clock_edges.read_plan(tmp_path / "bad")
@@ -135,7 +144,7 @@ def test_missing_garbled_or_short_inputs_fail(tmp_path):
     with pytest.raises(MeasurementError):
         read_table(path)
     with pytest.raises(MeasurementError):
-        judge(tmp_path, expected()[1:2] + expected()[3:])
+        judge(tmp_path, expected()[:3] + expected()[5:])
     with pytest.raises(MeasurementError):
         clock_edges.judge(read_table(table(tmp_path, expected())), plan(tmp_path, labels=LABELS + ["last"]))
 
@@ -144,12 +153,12 @@ def test_the_script_prints_the_sum_and_fails_without_every_table(tmp_path, monke
     plan(tmp_path)
     rises = expected()
     table(tmp_path, rises, name="clock_edges_receiver.txt")
-    table(tmp_path, rises[:5] + rises[6:], name="clock_edges_trims.txt")
+    table(tmp_path, rises[:7] + rises[8:], name="clock_edges_trims.txt")
     monkeypatch.setattr(sys, "argv", ["clock_edges.py", str(tmp_path)])
     assert clock_edges.main() != 0
     assert "wrong_clock_edges" not in capsys.readouterr().out
 
-    table(tmp_path, rises, name="clock_edges_fine.txt", until=data_rises()[3] + PERIOD)
+    table(tmp_path, rises, name="clock_edges_fine.txt", until=data_rises()[4] + PERIOD)
     assert clock_edges.main() == 0
     printed = capsys.readouterr().out
     assert "wrong_clock_edges_receiver = 0" in printed
