@@ -93,6 +93,11 @@ xholdn1 dump_n expired_n holdmid1 VSS sg13_lv_nmos w=0.3u l=1u
 xholdn2 holdmid1 dump holdmid2 VSS sg13_lv_nmos w=0.3u l=1u
 xholdn3 holdmid2 run VSS VSS sg13_lv_nmos w=0.3u l=1u
 
+* latch node capacitors
+* about 40 fF on each side of both latches, so each flips in several ns and the solver follows it
+xcdump VSS dump VSS VSS sg13_lv_pmos w=2u l=2u
+xcdumpn VSS dump_n VSS VSS sg13_lv_pmos w=2u l=2u
+
 * hold time
 * one pb unit into about 80 fF from the clock's fall, about 150 ns, ten time constants of the dump at
 * code 63. CLK, not the latch, runs the timer, so the timer's expiry cannot undo itself and leave the
@@ -120,12 +125,12 @@ xdumpidle ramp run_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * data input
 * schmitt trigger, so a slow falling edge crosses the align and start gates once and fast
-xdatap1 datapmid DATA VDD VDD sg13_lv_pmos w=0.4u l=0.5u
-xdatap2 data_n DATA datapmid VDD sg13_lv_pmos w=0.4u l=0.5u
-xdatapf datapmid data_n VSS VDD sg13_lv_pmos w=0.4u l=0.5u
-xdatan1 datanmid DATA VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xdatan2 data_n DATA datanmid VSS sg13_lv_nmos w=0.3u l=0.5u
-xdatanf datanmid data_n VDD VSS sg13_lv_nmos w=0.3u l=0.5u
+xdatap1 datapmid DATA VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xdatap2 data_n DATA datapmid VDD sg13_lv_pmos w=0.4u l=0.2u
+xdatapf datapmid data_n VSS VDD sg13_lv_pmos w=0.4u l=0.2u
+xdatan1 datanmid DATA VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xdatan2 data_n DATA datanmid VSS sg13_lv_nmos w=0.3u l=0.2u
+xdatanf datanmid data_n VDD VSS sg13_lv_nmos w=0.3u l=0.2u
 
 * data edge delay
 * one pb unit into about 80 fF, so delayed reaches the gates' threshold about 150 ns after a rising edge
@@ -152,16 +157,18 @@ xstartn3 START run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 
 * run latch
 * set once delayed rises, which ends the start pulse first; stop and power-down win
-xidlep1 idlemid delayed VDD VDD sg13_lv_pmos w=0.4u l=0.5u
-xidlep2 idle run idlemid VDD sg13_lv_pmos w=0.4u l=0.5u
-xidlen1 idle delayed VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xidlen2 idle run VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xrunp1 runmid1 STOP VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-xrunp2 runmid2 PD runmid1 VDD sg13_lv_pmos w=0.6u l=0.5u
-xrunp3 run idle runmid2 VDD sg13_lv_pmos w=0.6u l=0.5u
-xrunn1 run STOP VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xrunn2 run PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xrunn3 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xidlep1 idlemid delayed VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xidlep2 idle run idlemid VDD sg13_lv_pmos w=0.4u l=0.2u
+xidlen1 idle delayed VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xidlen2 idle run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xrunp1 runmid1 STOP VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xrunp2 runmid2 PD runmid1 VDD sg13_lv_pmos w=0.6u l=0.2u
+xrunp3 run idle runmid2 VDD sg13_lv_pmos w=0.6u l=0.2u
+xrunn1 run STOP VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xrunn2 run PD VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xrunn3 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xcidle VSS idle VSS VSS sg13_lv_pmos w=2u l=2u
+xcrun VSS run VSS VSS sg13_lv_pmos w=2u l=2u
 xrunbp run_n run VDD VDD sg13_lv_pmos w=0.4u l=0.2u
 xrunbn run_n run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 .ends relaxosc

@@ -112,14 +112,14 @@ The comparator holds DATA low in power-down and for about 13 us after release (1
 Frame reception
 ^^^^^^^^^^^^^^^
 
-A frame is the signature sent first bit first, each '1' as one bit (5 us) of carrier. A valid signature starts with '1' and has a rising edge at least every three bits, which realigns the oscillator often enough. The testbenches use 10010010, that is SIG[7:0] = 8'b01001001.
+A frame is the signature sent first bit first, each '1' as one bit (5 us) of carrier. A valid signature starts with '1' and has a rising edge at least every three bits, which realigns the oscillator often enough. The testbenches use 10010100, that is SIG[7:0] = 8'b00101001, which does not repeat at the three bits between the false start and the frame.
 
-The first rising DATA edge of a frame starts the oscillator, which sends a 30 ns START pulse to the correlator. START clears the correlator's bit index, its mismatch count and STOP. Each rising CLK edge samples DATA and compares it with the next signature bit, from SIG[0] on. The correlator asserts STOP when the first sample is 0, when the mismatch count exceeds TOL, or when the last bit (8 or 40) has been sampled. WAKE is asserted at the last bit's sampling edge if the count is then within TOL, and it stays high until PD is asserted. STOP halts the oscillator until the next rising DATA edge, which starts a new frame.
+The first rising DATA edge of a frame starts the oscillator, which sends a START pulse of about 150 ns to the correlator. START clears the correlator's bit index, its mismatch count and STOP. Each rising CLK edge samples DATA and compares it with the next signature bit, from SIG[0] on. The correlator asserts STOP when the first sample is 0, when the mismatch count exceeds TOL, or when the last bit (8 or 40) has been sampled. WAKE is asserted at the last bit's sampling edge if the count is then within TOL, and it stays high until PD is asserted. STOP halts the oscillator until the next rising DATA edge, which starts a new frame.
 
 Bit clock
 ^^^^^^^^^
 
-The oscillator draws no bias current while idle. A rising DATA edge sets its run latch. A copy of IREF then charges a MIM ramp capacitor from VSS, and a comparator trips when the ramp reaches a reference voltage that another copy of IREF makes across a series rsil and rhigh resistor, whose temperature coefficients cancel. Each trip resets the ramp and toggles a divider. The ramp period is half a bit, and CLK rises in the middle of each bit, and the first rising CLK edge comes 0.52 UI after the starting DATA edge (row oscillator_start). Every later rising DATA edge resets the ramp and the divider, which realigns the sampling instant to the data. STOP clears the run latch, and PD clears the latch and the divider.
+The oscillator draws no bias current while idle. Its DATA input is a Schmitt trigger, and a rising DATA edge makes an align pulse of about 150 ns, timed by an IREF-derived current into a small capacitor, which holds the ramp at VSS. At the end of the first align pulse of a frame the run latch is set, and START ends. A copy of IREF then charges a MIM ramp capacitor from VSS over one bit, against a reference voltage that another copy of IREF makes across a series string of rsil and rhigh resistors whose temperature coefficients cancel. A second comparator watches the string's midpoint, and CLK is its output, so CLK rises half a bit after each restart of the ramp, in the middle of the bit. When the ramp reaches the reference, a latch dumps it for about 150 ns and the ramp starts the next bit. Every later rising DATA edge restarts the ramp through an align pulse, which realigns the sampling instant to the data. A falling DATA edge changes nothing. The first rising CLK edge of a frame comes 0.52 to 0.54 UI after the starting DATA edge (row oscillator_start). STOP clears the run latch, and PD clears it and holds every node of the oscillator at a defined level. Every state node is driven by a static gate.
 
 Trims
 -----
@@ -127,8 +127,8 @@ Trims
 THR and FTRIM are set once per part at 1.2 V and 27 C, with PD released and no RF input. The procedure below changes only the trim pins and decides on DATA and CLK alone. The receiver testbench follows it in transients of the whole receiver, and each of its two passes starts from a fresh power-down release.
 
 1. Release PD with FTRIM = 32, TOL = 0 and THR = 63, which holds DATA low. Wait 30 us.
-2. Set THR to -64, which makes DATA rise. The oscillator starts, and the correlator stops it at the first signature bit that is 0, within three bits. Measure the period T between the first two rising CLK edges, which must come within 12 us.
-3. Compute FTRIM = round((36 + 32) x 5 us / T - 36), limited to 0 to 63. The ramp capacitance is proportional to 36 units plus the code.
+2. Set THR to -64, which makes DATA rise. The oscillator starts, and the correlator stops it at the first signature bit that is 0, within three bits. Measure the period T between the first two rising CLK edges, which must come within 16 us.
+3. Compute FTRIM = round((33 + 32) x 5 us / T - 33), limited to 0 to 63. The ramp capacitance is proportional to 33 units plus the code, of which 32 are the fixed capacitor and one is the ramp node's own.
 4. Raise THR from -64 in steps of 4 codes, each held 1.5 us, and strobe DATA 50 ns before the end of each step. Note the first code at which DATA is low.
 5. Assert PD, release it again with the computed FTRIM, and repeat steps 1 and 2. The period measured there checks the prediction.
 6. Starting 10 codes below the code noted in step 4, raise THR one code every 1.5 us for 14 codes, then lower it one code at a time, strobing DATA as before. Note the first code at which DATA is low on the way up and the first code at which DATA is high again on the way down.

@@ -107,6 +107,33 @@ Race-free oscillator stopped the receiver deck
 Spurious CLK pulse at the end of the last '1' bit
    In CI's run of commit 73a3622 the receiver at tt sample 2 trimmed, aborted the false start and sampled bits 0 to 6 correctly, but did not wake. CLK fell at 87.45 us as the ramp tripped, and at 87.65 us, as the baseband difference crossed the threshold at the end of the last '1' bit and the comparator began to take DATA low (DATA crossed half VDD at 87.67 us), CLK rose for 5 ns and the supply current jumped from 6 to 20 uA. The correlator sampled bit 7 as 1 there, counted a mismatch and asserted STOP. The bench saves no internal node of the oscillator, so which path raised CLK was not found. Between trips the slave's pass gates are off and CLK is held only by its weak keeper (4 um long), so only a trip, whole or partial, can raise it; a supply or coupling disturbance from the comparator's switching at that instant is the likely trigger. It is the oscillator's race of design review R16, seen as a lost wake rather than a stopped transient. In the same run a check transient at ff_hot sample 2 stopped with a timestep too small 59.8 us into the run, during the frame; in the run of b8034fb the check at tt sample 2 had stopped at 77.4 us. The fix, static divider logic whose output is always driven, is open.
 
+Landed oscillator on the short benches
+   Two short benches were built before the fix and run on the landed half-bit oscillator (design review R17, R24, R25). ``clock_edges`` (bias and relaxosc alone, FTRIM 32, falling DATA edges of 1 ns, 100 ns and 1 us at three phases and realigning edges swept 250 ns either side of two periods, each under the receiver check's trap at trtol 1, the trims' gear at a 100 ns step and gear at a 2 ns step) gave 80 and 104 wrong CLK rises at tt, 229 and 182 at ss_cold and 49 and 78 at ff_hot (samples 1 and 2). Under trap the divider toggled twice at 3 to 10 trips a run, so CLK fell and rose again 35 to 78 ns later and ran inverted until the next rising edge; under both gear settings a 1 us falling edge moved the next rise; three transients stopped with a timestep too small at or near a trip. ``digital_path`` (the receiver deck with no carrier, the frame pulled from DETN at each corner's '1' level: 68.6, 70.7 and 71.0 nA at tt, ss_cold and ff_hot) with the old signature woke at tt nominal and both tt samples, so it did not reproduce the CLK pulse of CI's tt sample 2. At ss_cold it lost the wake at sample 4 through a 4.8 ns CLK pulse 23 ns before DATA fell at the end of a '1', the same failure, and two samples stopped at a CLK trip; at ff_hot two samples stopped at a trip and sample 4 sent a second START on the false start. The tt replay of design review R24 woke here, and its seed was not compared with the sign-off's beyond the edges near the failure.
+
+Whole-bit ramp with a clock comparator
+   The oscillator was rebuilt. The ramp runs a whole bit from VSS to the reference, and a second comparator against half the reference makes CLK, which rises half a ramp after each restart. A rising DATA edge restarts the ramp through a 150 ns align pulse, and a trip restarts it through a dump latch held by a timer, so neither form's first-interval state nor a divider exists and nothing toggles. Realigning edges fall near the trips, at the ends of bits, but a realign and a trip both only hold the ramp at VSS, and the ramp restarts after the later of the two. The run latch is set when the delayed DATA rises, which ends START first, and STOP and PD clear it. Every state node is driven by a static gate, the oscillator takes its current from its own branch of the reference (a switch, a filter and the PB diode in bias), and every node has a defined level in power-down. The deck holds 87 MOS devices in relaxosc against the landed 54, of which 6 are capacitors; bias gains 5. FTRIM is centred on the process spread with 32 fixed units: the oscillator bench chose codes 10, 24 and 48 at ss_cold, tt and ff_hot.
+
+Ramp held at the reference at 70 C
+   With the dump switch on the latch's own output, the switch began to discharge the ramp before the latch flipped, and at ff, 70 C the trip comparator and the switch settled at the reference with no trip. The switch is now driven through an inverter from the latch's other output, which moves only once the latch has flipped.
+
+Clock pulse at the start of every frame
+   With the clock comparator's output held low while idle, its load came up with the rail before its first stage had settled, and CLK rose 190 ns after START. The output is held high while idle, as the comparator powers up, and a foot switch under its gain device keeps that device from leaking in power-down.
+
+Clock after the start later than after a realign
+   The first clock of a frame comes 60 to 80 ns later than the one after a realigning edge, because the oscillator's rail and reference come up with the run latch. A second header switched by DATA equalised the two but moved the period by 7 %, because the sources' currents follow the header's drop, so it was removed. The ``clock_edges`` bench takes its reference from a clean realigning edge, and the start's own first rise sets its latency.
+
+Dump timer stuck at mid-rail
+   A timer cleared by the latch's own output undid its expiry: as the latch began to clear, the timer reset, and the latch and timer settled at mid-rail with the ramp held. The timer now charges while CLK is low and is cleared when CLK rises half a ramp later, so it charges to the rail and its expiry stands.
+
+Align pulse from a slow falling edge
+   A 1 us falling DATA edge under trap gave an extra align pulse about once in twenty edges. A Schmitt trigger on DATA now makes every internal edge fast.
+
+Timestep too small at trips
+   In ``clock_edges`` the new oscillator stopped trap and gear with a timestep too small, Newton failing with every node out of tolerance, as a latch flipped at a trip. Replacing every cmim with an ideal capacitor in the same decks removed every stop (four decks, three settings each), and so did replacing only the ramp's seven cmims or only the other seven; ideal resistors in the reference string did not. Each cmim model holds a 55 mohm series resistor, whose node trapezoidal integration cannot damp. The small capacitors of relaxosc and bias (reference taps, timers, NB, NO and PB) are now PMOS devices in accumulation, the latches' devices are long, so they flip in a few ns, and the dump switch is smaller (15 ns into 7.2 pF). The ramp and its trim units stay cmim, and stops remain: see the pending list and the results of the sign-off run.
+
+Power-down leakage of the rebuilt oscillator
+   Measured by an operating point at ff, bcs, 1.32 V, 70 C with PD high, bias and relaxosc alone: the first cut drew 50.9 nA, 32 nA of it through the comparators' gain devices against their idle pull-ups. Foot switches, narrower gates and longer minimum-size devices brought it to 14.4 nA. The landed oscillator drew 28.7 nA in the same run. The Schmitt trigger and the latches at 0.5 um and 1 um raised it to 26.2 nA, because in this process a 0.5 um or 1 um NMOS leaks about three times a 0.2 um one (reverse short-channel effect). With the run latch and the Schmitt trigger back at 0.2 um it draws 19.0 nA.
+
 Simulation
 ----------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and calculation, against the specification and the plan alone. Each finding below is a case that fails the plan as first written, with its fix and the run that covers it. A second set of cases (S1 to S3) came from a later reading of the plan and the specification. Cases R8 to R16 came from reading the first landed receiver, rerunning its benches, and a reading of the revised plan. Case S4 came from the receiver runs at ss_cold on the extracted afe.
+The plan was reviewed before design by reading and calculation, against the specification and the plan alone. Each finding below is a case that fails the plan as first written, with its fix and the run that covers it. A second set of cases (S1 to S3) came from a later reading of the plan and the specification. Cases R8 to R16 came from reading the first landed receiver, rerunning its benches, and a reading of the revised plan, and cases R17 to R26 from the drawn receiver and the plan revised after it. Case S4 came from the receiver runs at ss_cold on the extracted afe.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,58 @@ The plan was reviewed before design by reading and calculation, against the spec
    * - R16
      - At a truncation tolerance of 3 the landed oscillator sent a CLK edge 40 ns after START, and at 5 its run latch dropped during the valid frame: its logic raced.
      - high
-     - Static, race-free oscillator logic with a defined idle state. A redesign met the oscillator rows on its own benches but stopped the receiver deck at its clock edges, so the landed oscillator is kept and the fix is open (design notes). Until then the receiver bench runs a trim transient that stops short once more with trap and then with gear at half the maximum step; a stopped check transient is not retried.
-     - ``make step-check``: the receiver's DATA, START, CLK, STOP and WAKE edges at the chosen step and at half of it (design notes); the ``oscillator_step`` bench. Listed in ``signoff/pending``.
+     - The oscillator is rebuilt with static logic and a defined idle state: a whole-bit ramp whose clock is a second comparator at half the reference, a run latch set by the delayed DATA edge, and a dump latch held by a timer that CLK clears (design notes). The receiver bench still runs a trim transient that stops short once more with trap and then with gear at half the maximum step; a stopped check transient is not retried.
+     - The project rows ``clock_edges``, ``digital_path_wake`` and ``digital_path_false_start``; ``make step-check`` (not run on this design, listed in ``signoff/pending``).
+   * - R17
+     - The landed oscillator realigned on falling DATA edges of 200 ns to 1 us and changed its clock with the integration method; its divider's master was a capacitor and CLK was held by a weak keeper.
+     - high
+     - A Schmitt trigger on DATA, an align pulse from the rising edge and a bias-charged delay, and every state node driven by a static gate.
+     - The project row ``clock_edges`` (falling edges of 1 ns, 100 ns and 1 us at three phases, three integration settings, tt, ss_cold and ff_hot with two samples each).
+   * - R18
+     - A 5 ns CLK pulse during the comparator's switching lost the wake at tt sample 2.
+     - high
+     - The oscillator has its own branch of the reference in bias (switch, filter and PMOS diode), and its clock is a comparator output that no other state drives.
+     - The project rows ``digital_path_wake`` and ``digital_path_false_start`` (five samples a corner); every wake row.
+   * - R19
+     - The printed threshold ratio mixes the trim's DAC step with the corner's '1' level.
+     - medium
+     - Not built yet: the threshold measured in the check transient at the corner. It belongs to the threshold's rework for -50 dBm.
+     - Listed in ``signoff/pending``.
+   * - R20
+     - -50 dBm lies below the design threshold, and the missed stretch row was not on the pending list.
+     - medium
+     - The design threshold set for -50 dBm belongs to the threshold's rework; the missed stretch row is listed with its figure.
+     - ``signoff/pending`` (``detection_probability``).
+   * - R21
+     - CI took 73.5 minutes on the machine that ran it against 15 on a faster one.
+     - medium
+     - CI's wall time is recorded with each run; the short benches are sized by count of events and samples.
+     - The README's results section.
+   * - R22
+     - After a 27 C trim the detector pair's offset returns with temperature and eats a low threshold.
+     - high
+     - Belongs to the threshold's rework for -50 dBm; today's threshold of 14 units is unaffected.
+     - Not built; listed in ``signoff/pending``.
+   * - R23
+     - At -30 dBm a stretched '1' against a low threshold reads the next '0' as '1'.
+     - high
+     - Belongs to the threshold's rework for -50 dBm, with the second false-wake pair.
+     - Not built; listed in ``signoff/pending``.
+   * - R24
+     - A digital-path bench driven by ideal sources at the comparator's inputs hid R18.
+     - high
+     - The ``digital_path`` bench keeps the extracted afe and pulls the frame from DETN as a current with the carrier's own envelope, at each corner's '1' level.
+     - The project rows ``digital_path_wake`` and ``digital_path_false_start``.
+   * - R25
+     - In the half-bit form every realigning edge lands on a trip, and a clock bench without XSPICE runs at another trtol.
+     - high
+     - The whole-bit ramp with a clock comparator: realigning edges still fall near the trips, at the ends of bits, but a trip and a realign both only dump the ramp and nothing toggles. The clock bench sets trtol 1 itself and prints it.
+     - The project row ``clock_edges``: realigning edges swept 250 ns either side of two periods in 50 ns steps.
+   * - R26
+     - A frame slipped by the false start still wakes, because 10010010 repeats every three bits.
+     - medium
+     - The receiver and digital-path benches send 10010100, and ``false_start_aborted`` is a row of the project's own configuration.
+     - The project rows ``false_start_aborted`` and ``digital_path_false_start``; a test that the signature does not repeat at three bits.
    * - S4
      - At ss, 1.08 V, 0 C, the afe's bias filters and gate-bias networks, charged by about 50 nA, took about 60 us to settle after power-down release, so the trims found no clock after their 30 us wait and a frame 50 us after release met an unsettled threshold.
      - high

@@ -15,7 +15,7 @@ abbwake is a wake-up receiver hard macro for IHP SG13G2. It watches a 750 MHz on
                                                                                                                           +------------+
 ```
 
-The always-on path is a subthreshold NMOS square-law envelope detector with a matched replica, two weak-inversion baseband stages with diode-connected PMOS loads and bleed sources, and a continuous-time comparator. The threshold DAC sits in the drawn core beside the detector loads and injects an IREF-derived current there, so threshold and signal are referred to the same node and the baseband gain drops out of their ratio. A relaxation oscillator starts on the first rising DATA edge and realigns on every later one, so the bit clock runs only while a signature is checked; its trip pulse and divider race against each other, so its edges can move with the integration step (design review R16, listed in `signoff/pending`). The signature correlator is SystemVerilog, co-simulated in ngspice through Verilator. The detector, the DAC and both baseband stages form the drawn cell `afe` (layout/afe.py), which passes the kit's DRC and LVS and is simulated from its extraction in every row; the comparator, bias, oscillator and match stay schematic.
+The always-on path is a subthreshold NMOS square-law envelope detector with a matched replica, two weak-inversion baseband stages with diode-connected PMOS loads and bleed sources, and a continuous-time comparator. The threshold DAC sits in the drawn core beside the detector loads and injects an IREF-derived current there, so threshold and signal are referred to the same node and the baseband gain drops out of their ratio. A relaxation oscillator starts on the first rising DATA edge and realigns on every later one, so the bit clock runs only while a signature is checked. Its ramp runs a whole bit, a second comparator at half the reference makes CLK in the middle of each bit, and every state node is driven by a static gate, so a falling DATA edge of any slope changes nothing. The signature correlator is SystemVerilog, co-simulated in ngspice through Verilator. The detector, the DAC and both baseband stages form the drawn cell `afe` (layout/afe.py), which passes the kit's DRC and LVS and is simulated from its extraction in every row; the comparator, bias, oscillator and match stay schematic.
 
 ## Results
 
