@@ -36,6 +36,7 @@ TRIM_METHOD = "gear"
 # R16) is run again with trap, then with gear at half the maximum step; each attempt is a whole
 # transient from power-down release, and the bench counts them in its log
 TRIM_RETRIES = (("trap", 100e-9), ("gear", 50e-9))
+CHECK_RETRY_STEP = 50e-9
 # the ripple run's check carries no carrier; at reltol 1e-3 it took 2.3 times fewer iterations over
 # 12 us at ff_hot and moved the peak-to-peak baseband ripple from 14.08 to 14.12 mV
 BASEBAND_RELTOL = 1e-3
@@ -426,6 +427,18 @@ def check_control(case, corner_vdd, corner_temp, table, half_step=False):
         f"save {saved}",
         # the waveforms are written on the print step after linearize, and a CLK pulse lasts about 2 ns
         f"tran 0.5n {case.stop:.9g} 0 100n",
+        # a check that stops short with a timestep too small is run once more, still trap, at half the
+        # maximum step; the bench counts it in its log and accepts the run only if the rerun finishes
+        "set check_retries = 0",
+        f"if time[length(time) - 1] lt {case.stop - 1e-9:.9g}",
+        "  set check_retries = 1",
+        "  reset",
+        *[f"  {line}" for line in after_reset(corner_temp, half_step,
+                                              reltol=BASEBAND_RELTOL if case.ripple else CARRIER_RELTOL)],
+        f"  save {saved}",
+        f"  tran 0.5n {case.stop:.9g} 0 {CHECK_RETRY_STEP:.9g}",
+        "end",
+        "echo check_retries = $check_retries",
         "linearize",
         f"wrdata {table} {saved}",
         "echo thr_trim = $thr_trim",
@@ -519,6 +532,7 @@ def figures(case, table, values, corner_vdd):
         threshold = (values["thr_trim"] - values["thr_zero"]) * values["thr_step_mv"]
         result["threshold_ratio"] = threshold / result["one_level_mv"]
     result["trim_retries"] = trim_retries(values)
+    result["check_retries"] = values.get("check_retries", 0)
     result["thr_code"] = values["thr_trim"]
     result["thr_step_mv"] = values["thr_step_mv"]
     result["ftrim_code"] = values["ftrim_trim"]
@@ -604,12 +618,17 @@ def trim_retries(values):
     return values.get("coarse_retries", 0) + values.get("fine_retries", 0)
 
 
+def retried_transients(values):
+    """Every transient run again after stopping short, trims and check."""
+    return trim_retries(values) + values.get("check_retries", 0)
+
+
 def run_verdict(text, returncode):
-    """Why a finished ngspice run gives no figure, or None; each trim retry accounts for one aborted transient."""
+    """Why a finished ngspice run gives no figure, or None; each retry accounts for one aborted transient."""
     values = echoed(text)
     if "trim_failed" in values:
         return f"trim failed, {TRIM_FAILURES.get(int(values['trim_failed']), 'unknown reason')}"
-    retries = trim_retries(values)
+    retries = retried_transients(values)
     aborted = text.count("simulation(s) aborted")
     if returncode != 0 or "failed to load" in text or aborted > retries:
         return f"ngspice stopped with code {returncode} after {aborted} aborted and {retries:g} retried transients"

@@ -129,7 +129,7 @@ Align pulse from a slow falling edge
    A 1 us falling DATA edge under trap gave an extra align pulse about once in twenty edges. A Schmitt trigger on DATA now makes every internal edge fast.
 
 Timestep too small at trips
-   In ``clock_edges`` the new oscillator stopped trap and gear with a timestep too small, Newton failing with every node out of tolerance, as a latch flipped at a trip. Replacing every cmim with an ideal capacitor in the same decks removed every stop (four decks, three settings each), and so did replacing only the ramp's seven cmims or only the other seven; ideal resistors in the reference string did not. Each cmim model holds a 55 mohm series resistor, whose node trapezoidal integration cannot damp. The small capacitors of relaxosc and bias (reference taps, timers, NB, NO and PB) are now PMOS devices in accumulation, the latches' devices are long, so they flip in a few ns, and the dump switch is smaller (15 ns into 7.2 pF). The ramp and its trim units stay cmim, and stops remain: see the pending list and the results of the sign-off run.
+   In ``clock_edges`` the new oscillator stopped trap and gear with a timestep too small, Newton failing with every node out of tolerance, as a latch flipped at a trip. Replacing every cmim with an ideal capacitor in the same decks removed every stop (four decks, three settings each), and so did replacing only the ramp's seven cmims or only the other seven; ideal resistors in the reference string did not. Each cmim model holds a 55 mohm series resistor, whose node trapezoidal integration cannot damp. The small capacitors of relaxosc and bias (reference taps, timers, NB, NO and PB) are now PMOS devices in accumulation, the latches' devices are long, so they flip in a few ns, and the dump switch is smaller (15 ns into 7.2 pF). The ramp and its trim units stay cmim. Stops remain, fewer and in other places: in a sign-off run of commit fdd25f1 on this machine the receiver's check stopped at ff_hot sample 2 (74.96 us, in the frame), ``digital_path`` stopped in 4 of 15 checks (tt samples 2 and 5, ss_cold sample 4, ff_hot sample 3), ``clock_edges`` in 3 of 6 runs, and the planted trim-weight fault's frequency-trim run at tt stopped at a start 50 ns after the DATA edge, as the run latch flipped, so the fault was not seen. Every run that finished gave the right clock: no wrong CLK rise in ``clock_edges``, and a wake with the false start aborted in every receiver and ``digital_path`` run that finished, tt sample 2 included. That 2-second case, the faulted frequency-trim deck at tt, FTRIM 31, ran through when any one of these was changed: ideal capacitors for the cmims, run-latch devices 1 um long, a 2 um header, a 1 ns print step, abstol 1e-11 or 3e-12, or chgtol 1e-16; it stopped with KLU, with gmin 1e-10, with pivtol changed and with 2 pF more on IREF. The stop depends on where the steps fall, so single cases do not locate it. About 40 fF of accumulation capacitance on each node of the run and dump latches (commit 429bd48) let the faulted trim run through at all three corners, and the oscillator and frequency-trim rows held; ``clock_edges`` still stopped in 3 of 6 runs.
 
 Power-down leakage of the rebuilt oscillator
    Measured by an operating point at ff, bcs, 1.32 V, 70 C with PD high, bias and relaxosc alone: the first cut drew 50.9 nA, 32 nA of it through the comparators' gain devices against their idle pull-ups. Foot switches, narrower gates and longer minimum-size devices brought it to 14.4 nA. The landed oscillator drew 28.7 nA in the same run. The Schmitt trigger and the latches at 0.5 um and 1 um raised it to 26.2 nA, because in this process a 0.5 um or 1 um NMOS leaks about three times a 0.2 um one (reverse short-channel effect). With the run latch and the Schmitt trigger back at 0.2 um it draws 19.0 nA.

@@ -205,6 +205,17 @@ def test_each_retried_trim_accounts_for_one_aborted_transient():
     assert receiver.run_verdict(2 * aborted + "coarse_retries = 0\nfine_retries = 2\n", 0) is None
     assert "2 aborted and 1 retried" in receiver.run_verdict(2 * aborted + "coarse_retries = 1\n", 0)
     assert "1 aborted and 0 retried" in receiver.run_verdict(aborted + "fine_retries = 0\n", 0)
+    assert receiver.run_verdict(aborted + "fine_retries = 0\ncheck_retries = 1\n", 0) is None
+    assert "2 aborted and 1 retried" in receiver.run_verdict(2 * aborted + "check_retries = 1\n", 0)
+
+
+def test_a_stopped_check_runs_once_more_with_trap_at_half_the_maximum_step():
+    control = receiver.check_control(receiver.scenario("receiver"), 1.2, 27.0, "table.txt")
+    trans = [line.strip() for line in control if line.strip().startswith("tran ")]
+    assert trans == ["tran 0.5n 0.000102 0 100n", "tran 0.5n 0.000102 0 5e-08"]
+    assert "if time[length(time) - 1] lt 0.000101999" in control
+    assert [line.strip() for line in control if "method" in line] == ["option method=trap"] * 2
+    assert control.index("echo check_retries = $check_retries") > control.index("end")
 
 
 def test_a_crash_or_a_missing_library_or_a_failed_trim_is_a_verdict():
@@ -228,9 +239,9 @@ def test_trim_retries_run_trap_then_gear_at_half_the_step_then_fail():
 def test_the_check_runs_at_its_own_reltol_and_an_eighth_of_it_at_half_step():
     for name, expected in (("ripple", "0.001"), ("receiver", "0.0003"), ("false_wake", "0.0003")):
         control = receiver.check_control(receiver.scenario(name), 1.2, 27.0, "table.txt")
-        assert [line for line in control if "reltol" in line] == [f"option reltol={expected}"]
+        assert [line.strip() for line in control if "reltol" in line] == [f"option reltol={expected}"] * 2
     half = receiver.check_control(receiver.scenario("receiver"), 1.2, 27.0, "table.txt", half_step=True)
-    assert [line for line in half if "reltol" in line] == ["option reltol=3.75e-05"]
+    assert [line.strip() for line in half if "reltol" in line] == ["option reltol=3.75e-05"] * 2
 
 
 def test_trims_keep_the_deck_reltol_and_rf_step_runs_at_the_carrier_setting():
