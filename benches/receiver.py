@@ -36,7 +36,11 @@ TRIM_METHOD = "gear"
 # R16) is run again with trap, then with gear at half the maximum step; each attempt is a whole
 # transient from power-down release, and the bench counts them in its log
 TRIM_RETRIES = (("trap", 100e-9), ("gear", 50e-9))
-CHECK_RETRY_STEP = 50e-9
+# a check that stops short with a timestep too small is run again from power-down release: trap at half
+# and then at a quarter of the maximum step where the deck carries the carrier, trap and then gear at
+# half the maximum step where it carries none
+CHECK_RETRIES_CARRIER = (("trap", 50e-9), ("trap", 25e-9))
+CHECK_RETRIES_BASEBAND = (("trap", 50e-9), ("gear", 50e-9))
 # the ripple run's check carries no carrier; at reltol 1e-3 it took 2.3 times fewer iterations over
 # 12 us at ff_hot and moved the peak-to-peak baseband ripple from 14.08 to 14.12 mV
 BASEBAND_RELTOL = 1e-3
@@ -427,18 +431,7 @@ def check_control(case, corner_vdd, corner_temp, table, half_step=False):
         f"save {saved}",
         # the waveforms are written on the print step after linearize, and a CLK pulse lasts about 2 ns
         f"tran 0.5n {case.stop:.9g} 0 100n",
-        # a check that stops short with a timestep too small is run once more, still trap, at half the
-        # maximum step; the bench counts it in its log and accepts the run only if the rerun finishes
-        "set check_retries = 0",
-        f"if time[length(time) - 1] lt {case.stop - 1e-9:.9g}",
-        "  set check_retries = 1",
-        "  reset",
-        *[f"  {line}" for line in after_reset(corner_temp, half_step,
-                                              reltol=BASEBAND_RELTOL if case.ripple else CARRIER_RELTOL)],
-        f"  save {saved}",
-        f"  tran 0.5n {case.stop:.9g} 0 {CHECK_RETRY_STEP:.9g}",
-        "end",
-        "echo check_retries = $check_retries",
+        *check_retries(case, corner_temp, half_step, saved),
         "linearize",
         f"wrdata {table} {saved}",
         "echo thr_trim = $thr_trim",
@@ -452,6 +445,28 @@ def check_control(case, corner_vdd, corner_temp, table, half_step=False):
         "echo trims_done = 1",
         "rusage totiter traniter trantime",
     ]
+
+
+def check_retries(case, corner_temp, half_step, saved):
+    """Control lines that run a check transient again while it stops short of its end.
+
+    Each attempt is a whole check from power-down release with the same trims, counted in the log. A deck
+    that carries the carrier stays on trap, which the carrier's step check needs, at a smaller maximum
+    step; a deck with no carrier falls back to gear."""
+    reltol = BASEBAND_RELTOL if case.ripple else CARRIER_RELTOL
+    attempts = CHECK_RETRIES_CARRIER if any(case.bursts) and case.carrier else CHECK_RETRIES_BASEBAND
+    lines = ["set check_retries = 0"]
+    for attempt, (method, limit) in enumerate(attempts, start=1):
+        lines += [
+            f"if time[length(time) - 1] lt {case.stop - 1e-9:.9g}",
+            f"  set check_retries = {attempt}",
+            "  reset",
+            *[f"  {line}" for line in after_reset(corner_temp, half_step, method, reltol)],
+            f"  save {saved}",
+            f"  tran 0.5n {case.stop:.9g} 0 {limit:.9g}",
+            "end",
+        ]
+    return lines + ["echo check_retries = $check_retries"]
 
 
 def rf_step_control(table):

@@ -209,13 +209,19 @@ def test_each_retried_trim_accounts_for_one_aborted_transient():
     assert "2 aborted and 1 retried" in receiver.run_verdict(2 * aborted + "check_retries = 1\n", 0)
 
 
-def test_a_stopped_check_runs_once_more_with_trap_at_half_the_maximum_step():
+def test_a_stopped_check_runs_again_with_trap_on_the_carrier_and_gear_without_it():
     control = receiver.check_control(receiver.scenario("receiver"), 1.2, 27.0, "table.txt")
     trans = [line.strip() for line in control if line.strip().startswith("tran ")]
-    assert trans == ["tran 0.5n 0.000102 0 100n", "tran 0.5n 0.000102 0 5e-08"]
-    assert "if time[length(time) - 1] lt 0.000101999" in control
-    assert [line.strip() for line in control if "method" in line] == ["option method=trap"] * 2
-    assert control.index("echo check_retries = $check_retries") > control.index("end")
+    assert trans == ["tran 0.5n 0.000102 0 100n", "tran 0.5n 0.000102 0 5e-08", "tran 0.5n 0.000102 0 2.5e-08"]
+    assert control.count("if time[length(time) - 1] lt 0.000101999") == 2
+    assert [line.strip() for line in control if "method" in line] == ["option method=trap"] * 3
+    assert control.index("echo check_retries = $check_retries") > control.index("  set check_retries = 2")
+    for name in ("digital_path", "ripple"):
+        case = receiver.scenario(name)
+        control = receiver.check_control(case, 1.2, 27.0, "table.txt")
+        assert [line.strip() for line in control if "method" in line] == ["option method=trap"] * 2 + ["option method=gear"]
+        assert [line.strip() for line in control if line.strip().startswith("tran ")][1:] == \
+            [f"tran 0.5n {case.stop:.9g} 0 5e-08"] * 2
 
 
 def test_a_crash_or_a_missing_library_or_a_failed_trim_is_a_verdict():
@@ -239,9 +245,9 @@ def test_trim_retries_run_trap_then_gear_at_half_the_step_then_fail():
 def test_the_check_runs_at_its_own_reltol_and_an_eighth_of_it_at_half_step():
     for name, expected in (("ripple", "0.001"), ("receiver", "0.0003"), ("false_wake", "0.0003")):
         control = receiver.check_control(receiver.scenario(name), 1.2, 27.0, "table.txt")
-        assert [line.strip() for line in control if "reltol" in line] == [f"option reltol={expected}"] * 2
+        assert [line.strip() for line in control if "reltol" in line] == [f"option reltol={expected}"] * 3
     half = receiver.check_control(receiver.scenario("receiver"), 1.2, 27.0, "table.txt", half_step=True)
-    assert [line.strip() for line in half if "reltol" in line] == ["option reltol=3.75e-05"] * 2
+    assert [line.strip() for line in half if "reltol" in line] == ["option reltol=3.75e-05"] * 3
 
 
 def test_trims_keep_the_deck_reltol_and_rf_step_runs_at_the_carrier_setting():
@@ -333,8 +339,12 @@ def test_digital_path_deck_pulls_the_frame_from_detn_with_the_carrier_envelope()
                             "correlator.spice").splitlines()
     assert not any(line.startswith("gframe") for line in carried)
     assert any(line.startswith("brf antenna carrier") for line in carried)
-    assert [line for line in lines if not line.startswith(("gframe", "vrf", "brf", "*"))] == \
-        [line for line in carried if not line.startswith(("gframe", "vrf", "brf", "*"))]
+    # the decks differ only in the frame's source and in the setting of the check's last retry
+    skipped = ("gframe", "vrf", "brf", "*", "  option method=", "  tran 0.5n")
+    assert [line for line in lines if not line.startswith(skipped)] == \
+        [line for line in carried if not line.startswith(skipped)]
+    assert [line for line in lines if line.startswith("  option method=")][-1] == "  option method=gear"
+    assert [line for line in carried if line.startswith("  option method=")][-1] == "  option method=trap"
 
 
 def test_digital_path_checks_at_the_receiver_setting():
