@@ -192,6 +192,23 @@ def after_reset(temp, half_step, method="trap", reltol=RELTOL):
     return [f"option temp={temp:g}", f"option method={method}", f"option reltol={reltol / 8 if half_step else reltol:g}"]
 
 
+def reruns(counter, attempts, stop, saved, temp, half_step, print_step, reltol=RELTOL):
+    """Control lines that run a transient again from the start, once for each (method, maximum step),
+    while it stops short of its end, and count the attempts in the variable counter."""
+    lines = []
+    for attempt, (method, limit) in enumerate(attempts, start=1):
+        lines += [
+            f"if time[length(time) - 1] lt {stop - 1e-9:.9g}",
+            f"  set {counter} = {attempt}",
+            "  reset",
+            *[f"  {line}" for line in after_reset(temp, half_step, method, reltol)],
+            f"  save {saved}",
+            f"  tran {print_step} {stop:.9g} 0 {limit:.9g}",
+            "end",
+        ]
+    return lines
+
+
 def trim_transient(name, stop, saved, half_step):
     """A trim transient from power-down release, run again while it stops short of its end."""
     lines = [
@@ -202,16 +219,7 @@ def trim_transient(name, stop, saved, half_step):
         # a variable, not a vector, because each transient makes a new current plot
         f"set {name}_retries = 0",
     ]
-    for attempt, (method, limit) in enumerate(TRIM_RETRIES, start=1):
-        lines += [
-            f"if time[length(time) - 1] lt {stop - 1e-9:.9g}",
-            f"  set {name}_retries = {attempt}",
-            "  reset",
-            *[f"  {line}" for line in after_reset(TRIM_TEMP, half_step, method)],
-            f"  save {saved}",
-            f"  tran 20n {stop:.9g} 0 {limit:.9g}",
-            "end",
-        ]
+    lines += reruns(f"{name}_retries", TRIM_RETRIES, stop, saved, TRIM_TEMP, half_step, "20n")
     return lines + [
         f"echo {name}_retries = ${name}_retries",
         f"if time[length(time) - 1] lt {stop - 1e-9:.9g}",
@@ -455,18 +463,8 @@ def check_retries(case, corner_temp, half_step, saved):
     step; a deck with no carrier falls back to gear."""
     reltol = BASEBAND_RELTOL if case.ripple else CARRIER_RELTOL
     attempts = CHECK_RETRIES_CARRIER if any(case.bursts) and case.carrier else CHECK_RETRIES_BASEBAND
-    lines = ["set check_retries = 0"]
-    for attempt, (method, limit) in enumerate(attempts, start=1):
-        lines += [
-            f"if time[length(time) - 1] lt {case.stop - 1e-9:.9g}",
-            f"  set check_retries = {attempt}",
-            "  reset",
-            *[f"  {line}" for line in after_reset(corner_temp, half_step, method, reltol)],
-            f"  save {saved}",
-            f"  tran 0.5n {case.stop:.9g} 0 {limit:.9g}",
-            "end",
-        ]
-    return lines + ["echo check_retries = $check_retries"]
+    return ["set check_retries = 0", *reruns("check_retries", attempts, case.stop, saved, corner_temp, half_step, "0.5n",
+                                              reltol), "echo check_retries = $check_retries"]
 
 
 def rf_step_control(table):

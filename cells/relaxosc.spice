@@ -8,11 +8,11 @@ xheader rail run_n VDD VDD sg13_lv_pmos w=8u l=0.3u
 * reference and ramp currents
 * 1 uA, four pb units
 xsourceref reference PB rail VDD sg13_lv_pmos w=16u l=2u
-* about 0.2 uA, so a whole bit ends at ftrim 22 at tt and the code range covers the process spread
+* about 0.2 uA, so a whole bit ends near ftrim 24 at tt and the code range covers the process spread
 xsourceramp ramp PB rail VDD sg13_lv_pmos w=3.2u l=2u
 
 * reference string, tapped at half
-* each half is rsil and rhigh at 0.43 : 0.57, so the tap stays at half over temperature
+* each half holds half the rsil and half the rhigh of the pair, so the tap sits at half at every temperature
 xrsilupper reference upper VSS rsil w=0.5u l=80.3u b=49
 xrhighupper upper half VSS rhigh w=0.5u l=23.05u b=0
 xrsillower half lower VSS rsil w=0.5u l=80.3u b=49

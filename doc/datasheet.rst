@@ -107,7 +107,7 @@ PD is released with the static pins already set. The bias mirrors turn on at onc
 
 The threshold at the detector outputs is within 0.25 % of its final value 48 us after release at each corner, without mismatch (row threshold_settling, run S). A frame that starts 50 us or more after release is received. The receiver testbench sends its frame at 50 us, and WAKE follows 88.0 us after release at tt (run R). With the start-up path, this is shown at tt only. Run CI showed it at tt and ff_hot for the design before the start-up path.
 
-The comparator holds DATA low in power-down and for about 13 us after release (12.6 to 12.9 us at ss_cold, tt and ff_hot in a bench of bias and comparator alone, schematic), so settling does not start a frame; the hold acts on its output gate and draws no current in power-down. A DATA pulse that does start one, such as a short burst, starts the oscillator, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release, and in run C3 every receiver run that finished (tt, both tt samples, both ss_cold samples and ff_hot sample 1) reported false_start_aborted = 1.
+The comparator holds DATA low in power-down and for about 13 us after release (12.6 to 12.9 us at ss_cold, tt and ff_hot in a bench of bias and comparator alone, schematic), so settling does not start a frame; the hold acts on its output gate and draws no current in power-down. A DATA pulse that does start one, such as a short burst, starts the oscillator, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release, and in run C4 every receiver run (tt, two samples at each corner) reported false_start_aborted = 1, as did all fifteen runs of the digital-path testbench.
 
 Frame reception
 ^^^^^^^^^^^^^^^
@@ -149,9 +149,9 @@ The mean of the two codes cancels the comparator's hysteresis and is the code at
      - 0.94 mV at the detector output at the crossing code, tt (run R)
      - 1186 mV or more at the comparator input on the smaller side, 10.6 times the offset's sigma (CI)
    * - FTRIM
-     - 0 to 63, 32 is untrimmed
-     - 2.80 % or less against the next lower code (CI)
-     - 31.0 % or more down and 85.9 % or more up from code 32 (CI)
+     - 0 to 63, 32 is untrimmed; the oscillator testbench chose 10, 24 and 48 at ss_cold, tt and ff_hot (C4)
+     - 2.97 % or less against the next lower code (C4)
+     - 30.5 % or more down and 88.5 % or more up from code 32 (C4)
 
 RF match
 --------
@@ -194,7 +194,9 @@ Each figure below names the run that made it. Minimum and maximum are taken over
    * - C2
      - The CI run of commit 4255c16, ``signoff run signoff/abbwake.toml`` on a clean clone, with the afe's start-up path and the comparator's first start-up hold, which pulled Y low.
    * - C3
-     - The CI run of commit 73a3622, ``signoff run signoff/abbwake.toml`` on a clean clone, with the comparator's start-up hold on its output gate and its follower on Y; the present design.
+     - The CI run of commit 73a3622, ``signoff run signoff/abbwake.toml`` on a clean clone, with the comparator's start-up hold on its output gate and its follower on Y, and the landed half-bit oscillator.
+   * - C4
+     - The run of ``.ci/run`` on a clean clone of commit 5733ef2: the rebuilt whole-bit oscillator with its own bias branch, the receiver benches' signature 10010100 and their reruns of a stopped check; the present design.
    * - R
      - ``make curves-receiver`` (receiver testbench at tt, no mismatch sample) on commit 9e903e8, which has the afe's start-up path but not the comparator's start-up hold.
    * - D
@@ -204,9 +206,9 @@ Each figure below names the run that made it. Minimum and maximum are taken over
    * - I
      - ``signoff sim signoff/abbwake.toml rfin --corner tt,ss_cold,ff_hot`` on commit ec2456b.
    * - O
-     - ``make curves-clock`` (oscillator testbench at tt, 1.08, 1.2 and 1.32 V, 0, 27 and 70 C) on commit ec2456b.
+     - ``make curves-clock`` (oscillator testbench at tt, 1.08, 1.2 and 1.32 V, 0, 27 and 70 C) on commit ec2456b, with the landed half-bit oscillator.
    * - F
-     - ``make curves-trim`` (frequency_trim testbench at tt) on commit ec2456b.
+     - ``make curves-trim`` (frequency_trim testbench at tt) on commit ec2456b, with the landed half-bit oscillator.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +256,27 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - 89.3
      - nA
      - C3
+   * - Power-down current
+     - PD high, tt and two samples at each corner
+     - 0.54
+     - 5.0
+     - 81.8
+     - nA
+     - C4
+   * - Always-on supply current
+     - PD released, no RF, oscillator idle, tt and both tt samples
+     - 4.47
+     - 4.47
+     - 4.72
+     - uA
+     - C4
+   * - Wake time after PD release
+     - frame from 50 us at -44 dBm, tt and two samples at each corner
+     - 87.8
+     - 87.9
+     - 88.2
+     - us
+     - C4
    * - Wake time after PD release
      - frame from 50 us at -44 dBm, tt, tt sample 1, both ss_cold samples, ff_hot sample 1
      - 87.9
@@ -363,9 +386,9 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - 1.08 to 1.32 V, 0 to 70 C
      -
      -
-     - 1.56
+     - 1.81
      - %
-     - CI
+     - C4
    * - Bit clock frequency after trim
      - 1.08 to 1.32 V, 0 to 70 C
      - 197.9
@@ -375,36 +398,36 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - O
    * - First CLK edge after the starting DATA edge
      - three corners
-     - 0.523
+     - 0.516
      -
-     - 0.526
+     - 0.521
      - UI
-     - CI
+     - C4
    * - FTRIM step
      - largest, 1.2 V, 27 C and the corner's own conditions
      -
-     - 2.70
-     - 2.80
+     -
+     - 2.97
      - %
-     - CI, F (typ)
+     - C4
    * - FTRIM reach below code 32
      - as above
-     - 31.0
-     - 31.2
+     - 30.5
+     -
      -
      - %
-     - CI, F (typ)
+     - C4
    * - FTRIM reach above code 32
      - as above
-     - 85.9
-     - 86.9
+     - 88.5
+     -
      -
      - %
-     - CI, F (typ)
+     - C4
 
 The threshold ratio is the testbench's estimate: the 14.5 codes between the balance point and the trimmed code, times the single step at the crossing code, over the '1' level. The DAC's binary weights are uneven (design notes, section Threshold DAC), and the step at the crossing code of run R is smaller than the mean step, which makes the estimate low.
 
-In run C3 the receiver woke in five of the seven receiver runs, at every corner, gave no false wake at any corner and no wake or DATA edge under the supply ripple at any corner, and drew at most 89.3 nA in power-down. At tt sample 2 it did not wake: 0.2 us after a falling CLK edge, as the comparator began to take DATA low at the end of the last '1' bit, the oscillator sent a 5 ns CLK pulse, and the correlator sampled bit 7 as 1 and ended the frame. At ff_hot sample 2 the check transient stopped with a timestep too small during the frame. Both come from the oscillator's logic, whose CLK node is held by a weak keeper between trips (design review R16); that fix is open, so wake at every corner and mismatch sample is not met by the present design. The threshold settles within 0.47 % by 48 us after release from the leakage balance of the DAC reference in power-down; a part whose reference has been discharged, as in the first seconds after the supply comes up, may start with its threshold up to 7 % off at ss_cold. The running supply current of the oscillator and correlator is not yet measured.
+In run C4 the receiver woke in all seven receiver runs, at every corner and sample, 87.8 to 88.2 us after release, gave no false wake at any corner and no wake or DATA edge under the supply ripple at any corner, and drew at most 81.8 nA in power-down (ff_hot sample 1). The check transient of tt sample 1 and of the false-wake run at tt stopped with a timestep too small and finished when run again from power-down release at half the maximum step; the rebuilt oscillator still stops the solver at some trips and starts (design notes). The threshold settles within 2.14 % by 48 us after release from the leakage balance of the DAC reference in power-down; a part whose reference has been discharged, as in the first seconds after the supply comes up, may start with its threshold up to 7 % off at ss_cold. The running supply current of the oscillator and correlator is not yet measured.
 
 Curves
 ------
@@ -419,11 +442,11 @@ Curves
 
 .. figure:: bit_clock_tt.png
 
-   Bit clock frequency after trim at 1.2 V and 27 C, against supply at 0, 27 and 70 C, at tt. The trim chose FTRIM 32, the code nearest 200 kHz at 1.2 V and 27 C. Run O, schematic oscillator and bias.
+   Bit clock frequency after trim at 1.2 V and 27 C, against supply at 0, 27 and 70 C, at tt. The trim chose FTRIM 32, the code nearest 200 kHz at 1.2 V and 27 C. Run O, schematic oscillator and bias, made on the landed half-bit oscillator before its rebuild and not yet rerun.
 
 .. figure:: frequency_trim_tt.png
 
-   Bit clock frequency against FTRIM code at tt, 1.2 V, 27 C, at the codes where each bit first turns on, their neighbours and both ends. Run F, schematic oscillator and bias.
+   Bit clock frequency against FTRIM code at tt, 1.2 V, 27 C, at the codes where each bit first turns on, their neighbours and both ends. Run F, schematic oscillator and bias, made on the landed half-bit oscillator before its rebuild and not yet rerun.
 
 .. figure:: receiver_tt.png
 

@@ -111,7 +111,7 @@ Landed oscillator on the short benches
    Two short benches were built before the fix and run on the landed half-bit oscillator (design review R17, R24, R25). ``clock_edges`` (bias and relaxosc alone, FTRIM 32, falling DATA edges of 1 ns, 100 ns and 1 us at three phases and realigning edges swept 250 ns either side of two periods, each under the receiver check's trap at trtol 1, the trims' gear at a 100 ns step and gear at a 2 ns step) gave 80 and 104 wrong CLK rises at tt, 229 and 182 at ss_cold and 49 and 78 at ff_hot (samples 1 and 2). Under trap the divider toggled twice at 3 to 10 trips a run, so CLK fell and rose again 35 to 78 ns later and ran inverted until the next rising edge; under both gear settings a 1 us falling edge moved the next rise; three transients stopped with a timestep too small at or near a trip. ``digital_path`` (the receiver deck with no carrier, the frame pulled from DETN at each corner's '1' level: 68.6, 70.7 and 71.0 nA at tt, ss_cold and ff_hot) with the old signature woke at tt nominal and both tt samples, so it did not reproduce the CLK pulse of CI's tt sample 2. At ss_cold it lost the wake at sample 4 through a 4.8 ns CLK pulse 23 ns before DATA fell at the end of a '1', the same failure, and two samples stopped at a CLK trip; at ff_hot two samples stopped at a trip and sample 4 sent a second START on the false start. The tt replay of design review R24 woke here, and its seed was not compared with the sign-off's beyond the edges near the failure.
 
 Whole-bit ramp with a clock comparator
-   The oscillator was rebuilt. The ramp runs a whole bit from VSS to the reference, and a second comparator against half the reference makes CLK, which rises half a ramp after each restart. A rising DATA edge restarts the ramp through a 150 ns align pulse, and a trip restarts it through a dump latch held by a timer, so neither form's first-interval state nor a divider exists and nothing toggles. Realigning edges fall near the trips, at the ends of bits, but a realign and a trip both only hold the ramp at VSS, and the ramp restarts after the later of the two. The run latch is set when the delayed DATA rises, which ends START first, and STOP and PD clear it. Every state node is driven by a static gate, the oscillator takes its current from its own branch of the reference (a switch, a filter and the PB diode in bias), and every node has a defined level in power-down. The deck holds 87 MOS devices in relaxosc against the landed 54, of which 6 are capacitors; bias gains 5. FTRIM is centred on the process spread with 32 fixed units: the oscillator bench chose codes 10, 24 and 48 at ss_cold, tt and ff_hot.
+   The oscillator was rebuilt. The ramp runs a whole bit from VSS to the reference, and a second comparator against half the reference makes CLK, which rises half a ramp after each restart. A rising DATA edge restarts the ramp through a 150 ns align pulse, and a trip restarts it through a dump latch held by a timer, so neither form's first-interval state nor a divider exists and nothing toggles. Realigning edges fall near the trips, at the ends of bits, but a realign and a trip both only hold the ramp at VSS, and the ramp restarts after the later of the two. The run latch is set when the delayed DATA rises, which ends START first, and STOP and PD clear it. Every state node is driven by a static gate, the oscillator takes its current from its own branch of the reference (a switch, a filter and the PB diode in bias), and every node has a defined level in power-down. relaxosc holds 91 MOS devices against the landed 54, of which 10 are capacitors (reference taps, timers and latch nodes), and bias holds 13 against 8. FTRIM is centred on the process spread with 32 fixed units: the oscillator bench chose codes 10, 24 and 48 at ss_cold, tt and ff_hot.
 
 Ramp held at the reference at 70 C
    With the dump switch on the latch's own output, the switch began to discharge the ramp before the latch flipped, and at ff, 70 C the trip comparator and the switch settled at the reference with no trip. The switch is now driven through an inverter from the latch's other output, which moves only once the latch has flipped.
@@ -126,13 +126,19 @@ Dump timer stuck at mid-rail
    A timer cleared by the latch's own output undid its expiry: as the latch began to clear, the timer reset, and the latch and timer settled at mid-rail with the ramp held. The timer now charges while CLK is low and is cleared when CLK rises half a ramp later, so it charges to the rail and its expiry stands.
 
 Align pulse from a slow falling edge
-   A 1 us falling DATA edge under trap gave an extra align pulse about once in twenty edges. A Schmitt trigger on DATA now makes every internal edge fast.
+   In ``clock_edges`` runs before the input had hysteresis, a 1 us falling DATA edge under trap restarted the ramp in some windows, seen as an extra CLK rise half a ramp after the fall. A Schmitt trigger on DATA now makes every internal edge fast.
 
 Timestep too small at trips
    In ``clock_edges`` the new oscillator stopped trap and gear with a timestep too small, Newton failing with every node out of tolerance, as a latch flipped at a trip. Replacing every cmim with an ideal capacitor in the same decks removed every stop (four decks, three settings each), and so did replacing only the ramp's seven cmims or only the other seven; ideal resistors in the reference string did not. Each cmim model holds a 55 mohm series resistor, whose node trapezoidal integration cannot damp. The small capacitors of relaxosc and bias (reference taps, timers, NB, NO and PB) are now PMOS devices in accumulation, the latches' devices are long, so they flip in a few ns, and the dump switch is smaller (15 ns into 7.2 pF). The ramp and its trim units stay cmim. Stops remain, fewer and in other places: in a sign-off run of commit fdd25f1 on this machine the receiver's check stopped at ff_hot sample 2 (74.96 us, in the frame), ``digital_path`` stopped in 4 of 15 checks (tt samples 2 and 5, ss_cold sample 4, ff_hot sample 3), ``clock_edges`` in 3 of 6 runs, and the planted trim-weight fault's frequency-trim run at tt stopped at a start 50 ns after the DATA edge, as the run latch flipped, so the fault was not seen. Every run that finished gave the right clock: no wrong CLK rise in ``clock_edges``, and a wake with the false start aborted in every receiver and ``digital_path`` run that finished, tt sample 2 included. That 2-second case, the faulted frequency-trim deck at tt, FTRIM 31, ran through when any one of these was changed: ideal capacitors for the cmims, run-latch devices 1 um long, a 2 um header, a 1 ns print step, abstol 1e-11 or 3e-12, or chgtol 1e-16; it stopped with KLU, with gmin 1e-10, with pivtol changed and with 2 pF more on IREF. The stop depends on where the steps fall, so single cases do not locate it. About 40 fF of accumulation capacitance on each node of the run and dump latches (commit 429bd48) let the faulted trim run through at all three corners, and the oscillator and frequency-trim rows held; ``clock_edges`` still stopped in 3 of 6 runs.
 
+Check transients run again after a stop
+   In the run of ``.ci/run`` on a clean clone of commit 429bd48 the receiver's check stopped at tt sample 1 (72.65 us, as DATA fell at the end of the '1' in bit 3), the false-wake check at tt (59.56 us), and four of fifteen digital-path checks. A rerun of the same deck stops at the same instant, so the stops are deterministic, but any change in the deck (a save list, a stop time) moves them. The receiver bench now runs a check that stops short once more from power-down release with trap at half the maximum step, and then once more with trap at a quarter of it where the deck carries the carrier, or with gear at half of it where it carries none (digital path, ripple); the runs are counted as ``check_retries`` and the run is accepted only if an attempt finishes. A single trap rerun at 50 ns still stopped at tt sample 5 of ``digital_path``; with the gear rerun all five tt samples woke (two of them after reruns). The reruns work round the stops and do not remove them, and ``clock_edges``, which has none, still fails on them.
+
+A realigning edge just after a trip
+   In ``clock_edges`` at ss_cold sample 2 (untrimmed period 8.18 us) a realigning edge that came on a trip, shifted 0 or 50 ns from two periods, gave a clock 54 ns late against the reference, in trap and in the trims' gear but not in gear at 2 ns. A trip just before the edge holds the ramp for the dump timer's 150 ns from CLK's fall, which can outlast the 150 ns align pulse by the clock comparator's delay, so the ramp restarts late. An align pulse longer than the dump hold would hide it; it is not built.
+
 Power-down leakage of the rebuilt oscillator
-   Measured by an operating point at ff, bcs, 1.32 V, 70 C with PD high, bias and relaxosc alone: the first cut drew 50.9 nA, 32 nA of it through the comparators' gain devices against their idle pull-ups. Foot switches, narrower gates and longer minimum-size devices brought it to 14.4 nA. The landed oscillator drew 28.7 nA in the same run. The Schmitt trigger and the latches at 0.5 um and 1 um raised it to 26.2 nA, because in this process a 0.5 um or 1 um NMOS leaks about three times a 0.2 um one (reverse short-channel effect). With the run latch and the Schmitt trigger back at 0.2 um it draws 19.0 nA.
+   Measured by an operating point at ff, bcs, 1.32 V, 70 C with PD high, bias and relaxosc alone: the first cut drew 50.9 nA, 32 nA of it through the comparators' gain devices against their idle pull-ups. Foot switches, narrower gates and longer minimum-size devices brought it to 14.4 nA. The landed oscillator drew 28.7 nA in the same run. The Schmitt trigger and the latches at 0.5 um and 1 um raised it to 26.2 nA, because in this process a 0.5 um or 1 um NMOS leaks about three times a 0.2 um one (reverse short-channel effect). With the run latch and the Schmitt trigger back at 0.2 um it draws 19.0 nA, and 19.1 nA with the latch capacitors of commit 429bd48.
 
 Simulation
 ----------

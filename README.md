@@ -19,38 +19,43 @@ The always-on path is a subthreshold NMOS square-law envelope detector with a ma
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 73a3622 on 2026-12-21 (`signoff run` of `signoff/abbwake.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one. The model rows come from the Python model fed by block runs of the extracted afe.
+Every figure below is from the run of `.ci/run` on a clean clone of commit 5733ef2 on 2026-12-21 (`signoff run` of `signoff/abbwake.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one. The model rows come from the Python model fed by block runs of the extracted afe.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| wake_typical | wake at -44 dBm, tt | woke, 88.0 us after PD release | met |
-| wake_every_corner | wake at every corner, 2 samples each | woke in 4 of 6 runs (87.9 to 88.2 us); no wake at tt sample 2, where the oscillator sent a 5 ns CLK pulse 0.2 us after a falling edge (design review R16); no figure at ff_hot sample 2, where the check transient stopped with a timestep too small | open |
-| wake_latency | 100 us or less | 88.2 us worst in the 4 runs that gave a figure | open |
-| powerdown_current | 100 nA or less | 89.3 nA worst (ff_hot sample 1) in the 5 runs that gave a figure; no figure at ff_hot sample 2 | open |
-| always_on_current | 6 uA or less, tt | 4.05 uA | met |
-| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt, ss_cold and ff_hot | met |
+| wake_typical | wake at -44 dBm, tt | woke, 87.9 us after PD release | met |
+| wake_every_corner | wake at every corner, 2 samples each | woke in all 6 runs, 87.8 to 88.2 us; tt sample 1 after one rerun of its check, which had stopped with a timestep too small | met |
+| wake_latency | 100 us or less | 88.2 us (ss_cold sample 2) | met |
+| powerdown_current | 100 nA or less | 81.8 nA (ff_hot sample 1) | met |
+| always_on_current | 6 uA or less, tt | 4.47 uA | met |
+| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt, ss_cold and ff_hot; tt after one rerun of its check | met |
 | ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt, ss_cold and ff_hot | met |
-| baseband_psrr | 40 dB or more, 5 samples a corner | 44.5 dB (ff_hot sample 4) | met |
-| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.56 % | met |
-| oscillator_start | 0.25 to 0.75 UI | 0.523 to 0.526 UI | met |
-| frequency_trim_step | 4 % or less | 2.80 % | met |
-| frequency_trim_down | 30 % or more | 31.0 % | met |
-| frequency_trim_up | 30 % or more | 85.9 % | met |
-| offset_sigma (stretch) | none | 125 mV at the comparator input, 30 samples at tt | printed |
+| baseband_psrr | 40 dB or more, 5 samples a corner | 48.3 dB (ss_cold sample 5) | met |
+| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.81 % (ff_hot, 1.08 V, 70 C) | met |
+| oscillator_start | 0.25 to 0.75 UI | 0.516 to 0.521 UI | met |
+| frequency_trim_step | 4 % or less | 2.97 % | met |
+| frequency_trim_down | 30 % or more | 30.5 % (ff_hot) | met |
+| frequency_trim_up | 30 % or more | 88.5 % | met |
+| offset_sigma (stretch) | none | 105 mV at the comparator input, 30 samples at tt | printed |
 | threshold_reach (stretch) | none | 891 to 1388 mV at the comparator input, smaller side | printed |
-| threshold_trim_sigmas (goal) | 4 or more | met (reach over sigma) | met |
+| threshold_trim_sigmas (goal) | 4 or more | 11.3 (reach over sigma) | met |
 | model_agreement | 1.5 dB or less | 1.17 dB (ff_hot), model against the extracted afe | met |
-| detection_probability (stretch) | 0.99 or more at -50 dBm, 40 bits | 0, because the threshold is set for -44 dBm and the model's '1' level at -50 dBm lies below it | missed |
-| false_alarm_probability (stretch) | 1e-4 or less | 0, below 1e-368 at tt | met |
-| sampling_window (stretch) | 0.25 UI or less | 0.057 UI (ff_hot), model | met |
+| detection_probability (stretch) | 0.99 or more at -50 dBm, 40 bits | 0, because the design threshold lies above the model's '1' level at -50 dBm | missed |
+| false_alarm_probability (stretch) | 1e-4 or less | 0 at every corner | met |
+| sampling_window (stretch) | 0.25 UI or less | 0.062 UI (ff_hot), model | met |
 | logic_bench, logic_reset | no failure, no unknown output | 0 and 0 | met |
 | flow_routing | no violation | 0 | met |
 | flow_setup_slack, flow_hold_slack | 0 ns or more | 137.1 ns and 0.171 ns, worst of slow and fast | met |
 | flow_derate | 5 % or more | 5 % | met |
-| threshold_settling (project) | 5 % or less, 48 us after release | 0.47 % (ss_cold sample 2) | met |
+| threshold_settling (project) | 5 % or less, 48 us after release | 2.14 % (ss_cold sample 1) | met |
 | detector_level_agreement (project) | 1 dB or less | 0.49 dB (ff_hot), model against the extracted afe | met |
+| false_start_aborted (project) | 1, every corner, 2 samples | 1 in all 6 runs | met |
+| digital_path_wake, digital_path_false_start (project) | 1, every corner, 5 samples | woke and aborted the false start in all 15 runs, 87.8 to 88.1 us; four checks ran again after a stop | met |
+| clock_edges (project) | no wrong CLK rise | 0 at ff_hot samples 1 and 2; 14 at ss_cold sample 2 (clocks 54 ns late after a realign just after a trip); no figure at tt samples 1 and 2 and ss_cold sample 1, whose transients stopped with a timestep too small | open |
 
-The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) are rerun by the same CI run, and all three were caught. In the same CI run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping at least 471 mV (ss_cold), and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, and `make test` passed 176 tests. `signoff/abbwake.toml` passed 19 of its 22 rows and gave SIGNOFF FAIL, because the three open rows below were not yet in `signoff/pending` at that commit; they are listed there now with their reasons, and since that commit only `signoff/pending` and the documentation have changed. The run took 73.5 minutes of wall time on 8 cores (4407 s, exit 1 for that reason), of which the specification table took 57 minutes and the faults 13. The open rows come from the oscillator's race (design review R16): a 5 ns CLK pulse that lost the wake at tt sample 2, and a check transient that stopped with a timestep too small at ff_hot sample 2.
+The short benches `clock_edges` (bias and the oscillator alone, under falling DATA edges of 1 ns to 1 us and swept realigning edges, in the receiver check's trapezoidal setting, the trims' gear setting and gear at 2 ns) and `digital_path` (the receiver deck with no carrier, the frame pulled from DETN at each corner's '1' level) carry the bit clock's failures into benches of seconds; their results on the landed and the rebuilt oscillator are in doc/design_notes.rst. A check transient of the receiver deck that stops with a timestep too small is run again, at most twice, and each rerun is counted in the bench's figures.
+
+The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) were rerun by the same run, and all three were caught. In the same run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping its headroom, and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS with the rebuilt oscillator, and `make test` passed 195 tests. `signoff/abbwake.toml` passed 25 of its 26 specification rows and gave SIGNOFF OPEN, with clock_edges listed in `signoff/pending`; that commit's pending list also still named the two digital-path rows, which passed, and they have since been removed. The whole of `.ci/run` exited 0. The run took 31.2 minutes of wall time on 8 cores (this machine, with nothing else running), and the longest bench was the receiver at tt sample 1, 1298 CPU seconds with one rerun of its check (the others 765 to 903 s). Rows still open, and every part not built yet, are listed in `signoff/pending`.
 
 ## Set-up and use
 
