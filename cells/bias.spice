@@ -17,8 +17,8 @@ xclampn NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * its own switch and filter from IREF, so the comparator's kicks on NB never reach the ramp current
 xpassosc NO PDB IREF VSS sg13_lv_nmos w=0.5u l=0.13u
 xclamposc NO PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* pmos in accumulation, with no series resistor to ring under trapezoidal integration
-xcaposc VSS NO VSS VSS sg13_lv_pmos w=4u l=4u
+* about 150 fF
+xcaposc NO VSS cap_cmim w=10u l=10u
 
 * pmos reference for the oscillator, 0.25 uA
 xsinkp PB NO VSS VSS sg13_lv_nmos w=1u l=4u
@@ -27,6 +27,6 @@ xclampp PB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * gate decoupling
 * nb is held to VSS and pb to VDD, so mirror currents stay put while VDD ripples
-xcapn VSS NB VSS VSS sg13_lv_pmos w=4u l=4u
-xcapp PB VDD PB PB sg13_lv_pmos w=4u l=4u
+xcapn NB VSS cap_cmim w=10u l=10u
+xcapp PB VDD cap_cmim w=10u l=10u
 .ends bias

@@ -17,12 +17,9 @@ xrsilupper reference upper VSS rsil w=0.5u l=80.3u b=49
 xrhighupper upper half VSS rhigh w=0.5u l=23.05u b=0
 xrsillower half lower VSS rsil w=0.5u l=80.3u b=49
 xrhighlower lower VSS VSS rhigh w=0.5u l=23.05u b=0
-* about 150 fF on each tap, so the dump's kick through the comparators' gates moves neither.
-* the small capacitors here are pmos in accumulation (gate above its well at VSS): each cmim carries
-* a 55 mohm series resistor whose node trapezoidal integration cannot damp, and with a dozen of them
-* around the ramp the solver stopped at trips
-xcreference VSS reference VSS VSS sg13_lv_pmos w=4u l=4u
-xchalf VSS half VSS VSS sg13_lv_pmos w=4u l=4u
+* about 150 fF on each tap, so the dump's kick through the comparators' gates moves neither
+xcreference reference VSS cap_cmim w=10u l=10u
+xchalf half VSS cap_cmim w=10u l=10u
 
 * ramp capacitor
 * 32 units of 7 x 7 um
@@ -78,42 +75,27 @@ xhalfidle below run VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xclkp CLK below VDD VDD sg13_lv_pmos w=1u l=0.2u
 xclkn CLK below VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 
-* ramp dump latch
-* set by the trip and held for a fixed time, so the ramp restarts from VSS whatever the comparators'
-* delays; the run input clears it while idle. long devices slow its regeneration to a few ns, because
-* a sub-nanosecond flip stopped the solver at trips
-xdumpp1 dump tripped_n VDD VDD sg13_lv_pmos w=0.4u l=1u
-xdumpp2 dump dump_n VDD VDD sg13_lv_pmos w=0.4u l=1u
-xdumpn1 dump tripped_n dumpmid VSS sg13_lv_nmos w=0.3u l=1u
-xdumpn2 dumpmid dump_n VSS VSS sg13_lv_nmos w=0.3u l=1u
-xholdp1 dump_n expired_n VDD VDD sg13_lv_pmos w=0.4u l=1u
-xholdp2 dump_n dump VDD VDD sg13_lv_pmos w=0.4u l=1u
-xholdp3 dump_n run VDD VDD sg13_lv_pmos w=0.4u l=1u
-xholdn1 dump_n expired_n holdmid1 VSS sg13_lv_nmos w=0.3u l=1u
-xholdn2 holdmid1 dump holdmid2 VSS sg13_lv_nmos w=0.3u l=1u
-xholdn3 holdmid2 run VSS VSS sg13_lv_nmos w=0.3u l=1u
-
-* latch node capacitors
-* about 40 fF on each side of both latches, so each flips in several ns and the solver follows it
-xcdump VSS dump VSS VSS sg13_lv_pmos w=2u l=2u
-xcdumpn VSS dump_n VSS VSS sg13_lv_pmos w=2u l=2u
-
-* hold time
-* one pb unit into about 80 fF from the clock's fall, about 150 ns, ten time constants of the dump at
-* code 63. CLK, not the latch, runs the timer, so the timer's expiry cannot undo itself and leave the
-* latch at mid-rail, and hold charges to the rail before CLK clears it half a ramp later
-xholdsource holdsource PB rail VDD sg13_lv_pmos w=4u l=2u
-xholdswitch hold CLK holdsource VDD sg13_lv_pmos w=0.6u l=0.2u
-xholdreset hold CLK VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xholdidle hold run_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xchold VSS hold VSS VSS sg13_lv_pmos w=3u l=3u
-xexpiredp expired_n hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xexpiredn expired_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+* dump stretcher
+* the trip pulls stretch low at once and one pb unit recharges its 80 fF in about 170 ns, so the ramp
+* restarts from VSS whatever the comparators' delays; no latch holds the dump, so nothing in the loop
+* regenerates, and an align pulse ends a dump in progress, so the ramp restarts with the align pulse
+xtripinvp tripped tripped_n VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xtripinvn tripped tripped_n VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+* about 50 uA, so stretch is at VSS long before the trip comparator recovers
+xstretchdown stretch tripped VSS VSS sg13_lv_nmos w=1u l=0.2u
+xstretchsource stretch PB rail VDD sg13_lv_pmos w=4u l=2u
+xcstretch stretch VSS cap_cmim w=7.3u l=7.3u
+* idle and align levels
+xstretchidle stretch run VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+* a source follower, so stretch passes the inverter's threshold while align is high
+xstretchalign stretch align VDD VSS sg13_lv_nmos w=0.5u l=0.2u
+* two inverters sharpen the slow recharge of stretch
+xdumpp dump stretch VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xdumpn dump stretch VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+xdumpnp dump_n dump VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+xdumpnn dump_n dump VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 
 * ramp reset
-* driven from dump_n, which falls only once the latch has flipped; a switch on the latch's own node
-* began to discharge the ramp before the latch flipped, and at 70 C the trip comparator and the
-* switch then held the ramp at the reference
 xdumpbp dumpgate dump_n VDD VDD sg13_lv_pmos w=1u l=0.2u
 xdumpbn dumpgate dump_n VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 * 15 ns into 7.2 pF at code 63; a faster dump kicked the bias hard enough to stop the solver at trips
@@ -139,7 +121,7 @@ xdelayswitch delayed data_n delaymid VDD sg13_lv_pmos w=0.6u l=0.2u
 * slow discharge, so delayed falls only once data_n is fully high and a falling edge of any slope
 * leaves align low
 xdelayreset delayed data_n VSS VSS sg13_lv_nmos w=0.3u l=1u
-xcdelay VSS delayed VSS VSS sg13_lv_pmos w=3u l=3u
+xcdelay delayed VSS cap_cmim w=7.3u l=7.3u
 
 * align pulse on each rising data edge
 xalignp1 alignmid data_n VDD VDD sg13_lv_pmos w=0.6u l=0.2u
@@ -167,8 +149,8 @@ xrunp3 run idle runmid2 VDD sg13_lv_pmos w=0.6u l=0.2u
 xrunn1 run STOP VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xrunn2 run PD VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xrunn3 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xcidle VSS idle VSS VSS sg13_lv_pmos w=2u l=2u
-xcrun VSS run VSS VSS sg13_lv_pmos w=2u l=2u
+xcidle idle VSS cap_cmim w=7u l=7u
+xcrun run VSS cap_cmim w=7u l=7u
 xrunbp run_n run VDD VDD sg13_lv_pmos w=0.4u l=0.2u
 xrunbn run_n run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 .ends relaxosc
