@@ -149,8 +149,11 @@ xrunp3 run idle runmid2 VDD sg13_lv_pmos w=0.6u l=0.2u
 xrunn1 run STOP VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xrunn2 run PD VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 xrunn3 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-xcidle idle VSS cap_cmim w=7u l=7u
-xcrun run VSS cap_cmim w=7u l=7u
+* about 300 fF on each latch node: with 74 fF a Newton attempt at ff, 70 C converged on the latch's
+* other state with no input moving (design notes), and the larger capacitance holds each node near its
+* last value within an attempt
+xcidle idle VSS cap_cmim w=14u l=14u
+xcrun run VSS cap_cmim w=14u l=14u
 xrunbp run_n run VDD VDD sg13_lv_pmos w=0.4u l=0.2u
 xrunbn run_n run VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 .ends relaxosc
