@@ -107,7 +107,7 @@ PD is released with the static pins already set. The bias mirrors turn on at onc
 
 The threshold at the detector outputs is within 0.25 % of its final value 48 us after release at each corner, without mismatch (row threshold_settling, run S). A frame that starts 50 us or more after release is received. The receiver testbench sends its frame at 50 us, and WAKE follows 88.0 us after release at tt (run R). With the start-up path, this is shown at tt only. Run CI showed it at tt and ff_hot for the design before the start-up path.
 
-The comparator holds DATA low in power-down and for about 13 us after release (12.6 to 12.9 us at ss_cold, tt and ff_hot in a bench of bias and comparator alone, schematic), so settling does not start a frame; the hold acts on its output gate and draws no current in power-down. A DATA pulse that does start one, such as a short burst, starts the oscillator, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release, and in run C4 every receiver run (tt, two samples at each corner) reported false_start_aborted = 1, as did all fifteen runs of the digital-path testbench.
+The comparator holds DATA low in power-down and for about 13 us after release (12.6 to 12.9 us at ss_cold, tt and ff_hot in a bench of bias and comparator alone, schematic), so settling does not start a frame; the hold acts on its output gate and draws no current in power-down. A DATA pulse that does start one, such as a short burst, starts the oscillator, and the correlator aborts that frame at its first sample, which is 0. The receiver testbench exercises this path with a 1 us burst 35 us after release, and in run C5 every receiver run (tt, two samples at each corner) reported false_start_aborted = 1, as did all fifteen runs of the digital-path testbench.
 
 Frame reception
 ^^^^^^^^^^^^^^^
@@ -119,7 +119,7 @@ The first rising DATA edge of a frame starts the oscillator, which sends a START
 Bit clock
 ^^^^^^^^^
 
-The oscillator draws no bias current while idle. Its DATA input is a Schmitt trigger, and a rising DATA edge makes an align pulse of about 150 ns, timed by an IREF-derived current into a small capacitor, which holds the ramp at VSS. At the end of the first align pulse of a frame the run latch is set, and START ends. A copy of IREF then charges a MIM ramp capacitor from VSS over one bit, against a reference voltage that another copy of IREF makes across a series string of rsil and rhigh resistors whose temperature coefficients cancel. A second comparator watches the string's midpoint, and CLK is its output, so CLK rises half a bit after each restart of the ramp, in the middle of the bit. When the ramp reaches the reference, a latch dumps it for about 150 ns and the ramp starts the next bit. Every later rising DATA edge restarts the ramp through an align pulse, which realigns the sampling instant to the data. A falling DATA edge changes nothing. The first rising CLK edge of a frame comes 0.52 to 0.54 UI after the starting DATA edge (row oscillator_start). STOP clears the run latch, and PD clears it and holds every node of the oscillator at a defined level. Every state node is driven by a static gate.
+The oscillator draws no bias current while idle. Its DATA input is a Schmitt trigger, and a rising DATA edge makes an align pulse of about 150 ns, timed by an IREF-derived current into a small capacitor, which holds the ramp at VSS. At the end of the first align pulse of a frame the run latch is set, and START ends. A copy of IREF then charges a MIM ramp capacitor from VSS over one bit, against a reference voltage that another copy of IREF makes across a series string of rsil and rhigh resistors whose temperature coefficients cancel. A second comparator watches the string's midpoint, and CLK is its output, so CLK rises half a bit after each restart of the ramp, in the middle of the bit. When the ramp reaches the reference, a pulse stretcher dumps it for about 170 ns and the ramp starts the next bit. Every later rising DATA edge restarts the ramp through an align pulse, which also ends a dump in progress and realigns the sampling instant to the data. A falling DATA edge changes nothing. The first rising CLK edge of a frame comes 0.52 to 0.54 UI after the starting DATA edge (row oscillator_start). STOP clears the run latch, and PD clears it and holds every node of the oscillator at a defined level. Every state node is driven by a static gate.
 
 Trims
 -----
@@ -149,9 +149,9 @@ The mean of the two codes cancels the comparator's hysteresis and is the code at
      - 0.94 mV at the detector output at the crossing code, tt (run R)
      - 1186 mV or more at the comparator input on the smaller side, 10.6 times the offset's sigma (CI)
    * - FTRIM
-     - 0 to 63, 32 is untrimmed; the oscillator testbench chose 10, 24 and 48 at ss_cold, tt and ff_hot (C4)
-     - 2.97 % or less against the next lower code (C4)
-     - 30.5 % or more down and 88.5 % or more up from code 32 (C4)
+     - 0 to 63, 32 is untrimmed; the oscillator testbench chose 8, 23 and 47 at ss_cold, tt and ff_hot (C5)
+     - 2.86 % or less against the next lower code (C5)
+     - 30.3 % or more down and 86.3 % or more up from code 32 (C5)
 
 RF match
 --------
@@ -196,7 +196,9 @@ Each figure below names the run that made it. Minimum and maximum are taken over
    * - C3
      - The CI run of commit 73a3622, ``signoff run signoff/abbwake.toml`` on a clean clone, with the comparator's start-up hold on its output gate and its follower on Y, and the landed half-bit oscillator.
    * - C4
-     - The run of ``.ci/run`` on a clean clone of commit 5733ef2: the rebuilt whole-bit oscillator with its own bias branch, the receiver benches' signature 10010100 and their reruns of a stopped check; the present design.
+     - The run of ``.ci/run`` on a clean clone of commit 5733ef2: the rebuilt whole-bit oscillator with its own bias branch and a dump latch, the receiver benches' signature 10010100 and their reruns of a stopped check.
+   * - C5
+     - The run of ``.ci/run`` on a clean clone of commit 45bc27b: the oscillator's dump held by a pulse stretcher, MIM capacitors in relaxosc and bias, 300 fF on the run latch; the present design.
    * - R
      - ``make curves-receiver`` (receiver testbench at tt, no mismatch sample) on commit 9e903e8, which has the afe's start-up path but not the comparator's start-up hold.
    * - D
@@ -258,25 +260,25 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - C3
    * - Power-down current
      - PD high, tt and two samples at each corner
-     - 0.54
-     - 5.0
-     - 81.8
+     - 0.48
+     - 4.6
+     - 82.9
      - nA
-     - C4
+     - C5
    * - Always-on supply current
      - PD released, no RF, oscillator idle, tt and both tt samples
-     - 4.47
-     - 4.47
-     - 4.72
+     - 4.56
+     - 4.61
+     - 4.62
      - uA
-     - C4
+     - C5
    * - Wake time after PD release
      - frame from 50 us at -44 dBm, tt and two samples at each corner
-     - 87.8
-     - 87.9
-     - 88.2
+     - 88.0
+     - 88.1
+     - 88.5
      - us
-     - C4
+     - C5
    * - Wake time after PD release
      - frame from 50 us at -44 dBm, tt, tt sample 1, both ss_cold samples, ff_hot sample 1
      - 87.9
@@ -386,9 +388,9 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - 1.08 to 1.32 V, 0 to 70 C
      -
      -
-     - 1.81
+     - 2.29
      - %
-     - C4
+     - C5
    * - Bit clock frequency after trim
      - 1.08 to 1.32 V, 0 to 70 C
      - 197.9
@@ -398,36 +400,36 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - O
    * - First CLK edge after the starting DATA edge
      - three corners
-     - 0.516
+     - 0.535
      -
-     - 0.521
+     - 0.555
      - UI
-     - C4
+     - C5
    * - FTRIM step
      - largest, 1.2 V, 27 C and the corner's own conditions
      -
      -
-     - 2.97
+     - 2.86
      - %
-     - C4
+     - C5
    * - FTRIM reach below code 32
      - as above
-     - 30.5
+     - 30.3
      -
      -
      - %
-     - C4
+     - C5
    * - FTRIM reach above code 32
      - as above
-     - 88.5
+     - 86.3
      -
      -
      - %
-     - C4
+     - C5
 
 The threshold ratio is the testbench's estimate: the 14.5 codes between the balance point and the trimmed code, times the single step at the crossing code, over the '1' level. The DAC's binary weights are uneven (design notes, section Threshold DAC), and the step at the crossing code of run R is smaller than the mean step, which makes the estimate low.
 
-In run C4 the receiver woke in all seven receiver runs, at every corner and sample, 87.8 to 88.2 us after release, gave no false wake at any corner and no wake or DATA edge under the supply ripple at any corner, and drew at most 81.8 nA in power-down (ff_hot sample 1). The check transient of tt sample 1 and of the false-wake run at tt stopped with a timestep too small and finished when run again from power-down release at half the maximum step; the rebuilt oscillator still stops the solver at some trips and starts (design notes). The threshold settles within 2.14 % by 48 us after release from the leakage balance of the DAC reference in power-down; a part whose reference has been discharged, as in the first seconds after the supply comes up, may start with its threshold up to 7 % off at ss_cold. The running supply current of the oscillator and correlator is not yet measured.
+In run C5 the receiver woke in all seven receiver runs, at every corner and sample, 88.0 to 88.5 us after release, gave no false wake at any corner and no wake or DATA edge under the supply ripple at any corner, and drew at most 82.9 nA in power-down (ff_hot sample 1). No receiver, false-wake or ripple check stopped in that run; three of the fifteen digital-path checks stopped with a timestep too small and finished when run again. Such a stop is one Newton attempt of ngspice that diverged into NaN inside the PSP model, and it can come at any fast edge (design notes). The threshold settles within 0.21 % by 48 us after release from the leakage balance of the DAC reference in power-down; a part whose reference has been discharged, as in the first seconds after the supply comes up, may start with its threshold up to 7 % off at ss_cold. The running supply current of the oscillator and correlator is not yet measured.
 
 Curves
 ------

@@ -135,7 +135,18 @@ Check transients run again after a stop
    In the run of ``.ci/run`` on a clean clone of commit 429bd48 the receiver's check stopped at tt sample 1 (72.65 us, as DATA fell at the end of the '1' in bit 3), the false-wake check at tt (59.56 us), and four of fifteen digital-path checks. A rerun of the same deck stops at the same instant, so the stops are deterministic, but any change in the deck (a save list, a stop time) moves them. The receiver bench now runs a check that stops short once more from power-down release with trap at half the maximum step, and then once more with trap at a quarter of it where the deck carries the carrier, or with gear at half of it where it carries none (digital path, ripple); the runs are counted as ``check_retries`` and the run is accepted only if an attempt finishes. A single trap rerun at 50 ns still stopped at tt sample 5 of ``digital_path``; with the gear rerun all five tt samples woke (two of them after reruns). The reruns work round the stops and do not remove them, and ``clock_edges``, which has none, still fails on them.
 
 A realigning edge just after a trip
-   In ``clock_edges`` at ss_cold sample 2 (untrimmed period 8.18 us) a realigning edge that came on a trip, shifted 0 or 50 ns from two periods, gave a clock 54 ns late against the reference, in trap and in the trims' gear but not in gear at 2 ns. A trip just before the edge holds the ramp for the dump timer's 150 ns from CLK's fall, which can outlast the 150 ns align pulse by the clock comparator's delay, so the ramp restarts late. An align pulse longer than the dump hold would hide it; it is not built.
+   In ``clock_edges`` at ss_cold sample 2 (untrimmed period 8.18 us) a realigning edge that came on a trip, shifted 0 or 50 ns from two periods, gave a clock 54 ns late against the reference, in trap and in the trims' gear but not in gear at 2 ns. A trip just before the edge holds the ramp for the dump timer's 150 ns from CLK's fall, which can outlast the 150 ns align pulse by the clock comparator's delay, so the ramp restarts late. An align pulse longer than the dump hold would hide it. The pulse stretcher that replaced the latch (below) lets an align pulse end a dump in progress; in the run of ``.ci/run`` on a clean clone of commit 45bc27b, trap at ss_cold sample 2 gave no wrong rise in these windows, while the trims' gear stopped before reaching them.
+
+A stopped transient is a NaN from one diverged Newton attempt
+   The stop of ``clock_edges`` at tt sample 1 (52.69 us into the trap setting, as CLK rose) was cut to a 12-second deck: the same decks, the trap analysis alone, ended at 52.8 us. With ``set ngdebug`` ngspice reports ``non-convergence, node iref is nan`` from its first failing iteration on: the node it names is only the first in its node list, and every node is NaN. Run under gdb with floating-point traps enabled after the models' set-up, the first invalid operation is a logarithm or a square root of a negative number inside the PSP model's evaluation (psp103.osdi), in a different device each time (the hold source, a clock comparator input, a run-latch device, the bias inverter). The solution that the model was evaluated at, read from ngspice's memory at the trap, held CLK at 977 V, dump_n at -3134 V, expired_n at 2788 V and PB at -178 V. Traced iteration by iteration, the attempt that failed (a step of 8.2 ns after the last accepted point, with CLK at 0.07 V and rising) stayed within a volt of the rails for eight iterations while hold, the hold source and expired_n wandered, and the ninth moved the whole oscillator by hundreds of volts. The PSP model as compiled for ngspice limits no junction or gate voltage between iterations, and ngspice 45, after an attempt fails, cuts the step by 8 and starts the next attempt from the last iterate of the failed one (the OSDI devices read the previous iterate, and no predictor resets it). Once one attempt has diverged into NaN no later one can converge, down to a step of 1.25e-19 s, so a single diverged attempt ends the transient.
+
+   How often this happens was measured on the same deck's trap analysis over the whole clock_edges sequence (about 250 us), rerun at 16 values of reltol from 2.55e-4 to 3.4e-4, which keep the circuit and its events and move the steps. Stopped runs out of 16: 4 as built; 4 with a 10 ns maximum step; 2 under gear; 4 and 4 with itl4 of 4 and 6 (itl4 of 100 stopped the single deck at the same instant); 3 with every accumulation capacitor an ideal one; 2 of 8 with every cmim an ideal capacitor; 5 of 8 with ideal resistors in the reference string; 8 with resistors in place of the bias pass switches; 1 with the header shorted; 4 of 8 with 300 fF on the rail; 4 and 8 with rshunt of 1e12 and 1e9; 5 of 8 with abstol 1e-10; 9, 6 and 5 with a slower hold reset, a slower expired inverter and no hold switch; 2 with 40 fF more on CLK, below, tripped_n, expired_n and data_n; and 5 with the dump latch and hold timer replaced by a pulse stretcher. With about one run in four stopping, 16 runs spread by about 1.7, so no change here moved the rate beyond its spread. The stops are therefore a property of ngspice 45's handling of OSDI devices after a failed Newton attempt, met at the fast edges of any circuit here, rather than of one node of the oscillator. The earlier attribution to the cmims' series resistors (above) came from single decks whose stops moved with any change, and the 16-run rates do not support it. The decks, the floating-point trap and the gdb scripts were scratch tools and are not kept.
+
+Dump latch replaced by a pulse stretcher
+   The dump latch (ten devices and two capacitors) and its hold timer (seven devices) are replaced by a pulse stretcher: the trip, through an inverter, pulls a 80 fF MIM node to VSS, one pb unit recharges it in about 170 ns, and two inverters turn its recharge into the dump's end. Nothing in the dump path regenerates, and a source follower on the align pulse lifts the stretcher past its threshold, so an align pulse ends a dump in progress and the ramp restarts with the align pulse, which a realigning edge just after a trip needs (see above). The small capacitors of relaxosc and bias are MIM again (the stops do not depend on them, see above), so relaxosc holds 77 MOS devices and bias 10, and the receiver deck 198. In ``signoff sim`` runs of the tree committed as 3230bf6, at tt the oscillator rows gave an error of 1.92 % at most (70 C, 1.32 V), a first edge at 0.536 UI and FTRIM code 23, and frequency trim a step of 2.84 %, 31.7 % down and 91.5 % up. ``clock_edges`` at tt, ss_cold and ff_hot with two samples each gave no wrong CLK rise in any setting that ran to its end (all three settings at tt and ff_hot, gear at 2 ns at both ss_cold samples and the trims' gear at sample 1), and stopped in trap at both ss_cold samples and in the trims' gear at sample 2, before the realigning edges of the shifted windows. In the run of ``.ci/run`` on a clean clone of commit 45bc27b (the same oscillator with 300 fF on the run latch, below), ``clock_edges`` ran every setting to its end at tt sample 1, ss_cold sample 1 and both ff_hot samples with no wrong CLK rise; at ss_cold sample 2 trap and gear at 2 ns ran through with none, trap through the shifted windows that had given clocks 54 ns late, and the trims' gear stopped at 119.4 us; at tt sample 2 trap stopped at 220.5 us and the trims' gear at 113.6 us, and gear at 2 ns ran through with none. The oscillator rows in that run: error at most 2.29 % (ff_hot, 1.08 V, 70 C), first edge 0.535 to 0.555 UI, trim step at most 2.86 %, reach 30.3 % down and 86.3 % up, FTRIM codes 8, 23 and 47 at ss_cold, tt and ff_hot; crossings passed.
+
+Run latch set with no input moving
+   In the run of ``.ci/run`` on a clean clone of commit 3230bf6, ``digital_path`` at ff_hot sample 1 woke but gave false_start_aborted = 0: the false start raised no START pulse. The check's deck, rerun by hand with the oscillator's nodes saved, showed the run latch flip in one step of 6.4 ns at 37.26 us, 60 ns before DATA rose, with DATA, delayed, STOP and PD all still low: run went from 0 to 0.93 V and idle from 1.32 to 0.13 V, and the oscillator then ran, so the DATA edge found it running and sent no START. Nothing in the circuit drives that flip: the Newton attempt converged on the latch's other state. The same deck flipped the latch with the accumulation capacitors of commit 5733ef2 in place of the 74 fF MIM ones, and did not with 1 um latch devices or with 300 fF MIM capacitors on idle and run. Longer devices would raise the power-down leakage (see below), so the latch's nodes now carry 300 fF each; its regeneration stays a few ns against the 150 ns start pulse. With it all fifteen ``digital_path`` runs woke and aborted the false start (``signoff sim`` on the tree committed as 45bc27b).
 
 Power-down leakage of the rebuilt oscillator
    Measured by an operating point at ff, bcs, 1.32 V, 70 C with PD high, bias and relaxosc alone: the first cut drew 50.9 nA, 32 nA of it through the comparators' gain devices against their idle pull-ups. Foot switches, narrower gates and longer minimum-size devices brought it to 14.4 nA. The landed oscillator drew 28.7 nA in the same run. The Schmitt trigger and the latches at 0.5 um and 1 um raised it to 26.2 nA, because in this process a 0.5 um or 1 um NMOS leaks about three times a 0.2 um one (reverse short-channel effect). With the run latch and the Schmitt trigger back at 0.2 um it draws 19.0 nA, and 19.1 nA with the latch capacitors of commit 429bd48.

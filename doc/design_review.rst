@@ -105,7 +105,7 @@ The plan was reviewed before design by reading and calculation, against the spec
    * - R16
      - At a truncation tolerance of 3 the landed oscillator sent a CLK edge 40 ns after START, and at 5 its run latch dropped during the valid frame: its logic raced.
      - high
-     - The oscillator is rebuilt with static logic and a defined idle state: a whole-bit ramp whose clock is a second comparator at half the reference, a run latch set by the delayed DATA edge, and a dump latch held by a timer that CLK clears (design notes). The receiver bench still runs a trim transient that stops short once more with trap and then with gear at half the maximum step; a stopped check transient is not retried.
+     - The oscillator is rebuilt with static logic and a defined idle state: a whole-bit ramp whose clock is a second comparator at half the reference, a run latch set by the delayed DATA edge, and a pulse stretcher that holds the dump with no latch (design notes). Transients that stop with a timestep too small remain: each is one Newton attempt that diverged into NaN in the PSP model, from which ngspice 45 does not recover (design notes). The receiver bench runs a trim or check transient that stops short once more, and twice for a check.
      - The project rows ``clock_edges``, ``digital_path_wake`` and ``digital_path_false_start``; ``make step-check`` (not run on this design, listed in ``signoff/pending``).
    * - R17
      - The landed oscillator realigned on falling DATA edges of 200 ns to 1 us and changed its clock with the integration method; its divider's master was a capacitor and CLK was held by a weak keeper.
@@ -150,7 +150,7 @@ The plan was reviewed before design by reading and calculation, against the spec
    * - R25
      - In the half-bit form every realigning edge lands on a trip, and a clock bench without XSPICE runs at another trtol.
      - high
-     - The whole-bit ramp with a clock comparator: realigning edges still fall near the trips, at the ends of bits, but a trip and a realign both only dump the ramp and nothing toggles. The clock bench sets trtol 1 itself and prints it.
+     - The whole-bit ramp with a clock comparator: realigning edges still fall near the trips, at the ends of bits, but a trip and a realign both only dump the ramp and nothing toggles, and an align pulse ends a dump in progress (the pulse stretcher of the design notes). The clock bench sets trtol 1 itself and prints it.
      - The project row ``clock_edges``: realigning edges swept 250 ns either side of two periods in 50 ns steps.
    * - R26
      - A frame slipped by the false start still wakes, because 10010010 repeats every three bits.

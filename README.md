@@ -19,43 +19,43 @@ The always-on path is a subthreshold NMOS square-law envelope detector with a ma
 
 ## Results
 
-Every figure below is from the run of `.ci/run` on a clean clone of commit 5733ef2 on 2026-12-21 (`signoff run` of `signoff/abbwake.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one. The model rows come from the Python model fed by block runs of the extracted afe.
+Every figure below is from the run of `.ci/run` on a clean clone of commit 45bc27b on 2026-12-22 (`signoff run` of `signoff/abbwake.toml`), with the afe core extracted from its layout and the comparator, bias and oscillator as schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs); mismatch samples use fixed seeds. Each figure is the worst over the corners and samples that gave one. The model rows come from the Python model fed by block runs of the extracted afe.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| wake_typical | wake at -44 dBm, tt | woke, 87.9 us after PD release | met |
-| wake_every_corner | wake at every corner, 2 samples each | woke in all 6 runs, 87.8 to 88.2 us; tt sample 1 after one rerun of its check, which had stopped with a timestep too small | met |
-| wake_latency | 100 us or less | 88.2 us (ss_cold sample 2) | met |
-| powerdown_current | 100 nA or less | 81.8 nA (ff_hot sample 1) | met |
-| always_on_current | 6 uA or less, tt | 4.47 uA | met |
-| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt, ss_cold and ff_hot; tt after one rerun of its check | met |
+| wake_typical | wake at -44 dBm, tt | woke, 88.1 us after PD release | met |
+| wake_every_corner | wake at every corner, 2 samples each | woke in all 6 runs, 88.0 to 88.5 us, with no rerun of a check | met |
+| wake_latency | 100 us or less | 88.5 us (ss_cold sample 2) | met |
+| powerdown_current | 100 nA or less | 82.9 nA (ff_hot sample 1) | met |
+| always_on_current | 6 uA or less, tt | 4.61 uA | met |
+| no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt, ss_cold and ff_hot | met |
 | ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt, ss_cold and ff_hot | met |
-| baseband_psrr | 40 dB or more, 5 samples a corner | 48.3 dB (ss_cold sample 5) | met |
-| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 1.81 % (ff_hot, 1.08 V, 70 C) | met |
-| oscillator_start | 0.25 to 0.75 UI | 0.516 to 0.521 UI | met |
-| frequency_trim_step | 4 % or less | 2.97 % | met |
-| frequency_trim_down | 30 % or more | 30.5 % (ff_hot) | met |
-| frequency_trim_up | 30 % or more | 88.5 % | met |
-| offset_sigma (stretch) | none | 105 mV at the comparator input, 30 samples at tt | printed |
+| baseband_psrr | 40 dB or more, 5 samples a corner | 47.1 dB (ss_cold sample 5) | met |
+| oscillator_error | 8 % or less, 1.08 to 1.32 V, 0 to 70 C | 2.29 % (ff_hot, 1.08 V, 70 C) | met |
+| oscillator_start | 0.25 to 0.75 UI | 0.535 to 0.555 UI | met |
+| frequency_trim_step | 4 % or less | 2.86 % | met |
+| frequency_trim_down | 30 % or more | 30.3 % (ff_hot) | met |
+| frequency_trim_up | 30 % or more | 86.3 % | met |
+| offset_sigma (stretch) | none | 106 mV at the comparator input, 30 samples at tt | printed |
 | threshold_reach (stretch) | none | 891 to 1388 mV at the comparator input, smaller side | printed |
-| threshold_trim_sigmas (goal) | 4 or more | 11.3 (reach over sigma) | met |
+| threshold_trim_sigmas (goal) | 4 or more | 11.1 (reach over sigma) | met |
 | model_agreement | 1.5 dB or less | 1.17 dB (ff_hot), model against the extracted afe | met |
 | detection_probability (stretch) | 0.99 or more at -50 dBm, 40 bits | 0, because the design threshold lies above the model's '1' level at -50 dBm | missed |
 | false_alarm_probability (stretch) | 1e-4 or less | 0 at every corner | met |
-| sampling_window (stretch) | 0.25 UI or less | 0.062 UI (ff_hot), model | met |
+| sampling_window (stretch) | 0.25 UI or less | 0.087 UI (ff_hot), model | met |
 | logic_bench, logic_reset | no failure, no unknown output | 0 and 0 | met |
 | flow_routing | no violation | 0 | met |
 | flow_setup_slack, flow_hold_slack | 0 ns or more | 137.1 ns and 0.171 ns, worst of slow and fast | met |
 | flow_derate | 5 % or more | 5 % | met |
-| threshold_settling (project) | 5 % or less, 48 us after release | 2.14 % (ss_cold sample 1) | met |
+| threshold_settling (project) | 5 % or less, 48 us after release | 0.21 % (tt sample 2) | met |
 | detector_level_agreement (project) | 1 dB or less | 0.49 dB (ff_hot), model against the extracted afe | met |
 | false_start_aborted (project) | 1, every corner, 2 samples | 1 in all 6 runs | met |
-| digital_path_wake, digital_path_false_start (project) | 1, every corner, 5 samples | woke and aborted the false start in all 15 runs, 87.8 to 88.1 us; four checks ran again after a stop | met |
-| clock_edges (project) | no wrong CLK rise | 0 at ff_hot samples 1 and 2; 14 at ss_cold sample 2 (clocks 54 ns late after a realign just after a trip); no figure at tt samples 1 and 2 and ss_cold sample 1, whose transients stopped with a timestep too small | open |
+| digital_path_wake, digital_path_false_start (project) | 1, every corner, 5 samples | woke and aborted the false start in all 15 runs, 87.9 to 88.5 us; three checks ran again after a stop | met |
+| clock_edges (project) | no wrong CLK rise | 0 at tt sample 1, ss_cold sample 1 and both ff_hot samples; at tt sample 2 and ss_cold sample 2 a transient stopped with a timestep too small and the windows after the stop count as wrong, while every setting that ran to its end gave 0 | open |
 
 The short benches `clock_edges` (bias and the oscillator alone, under falling DATA edges of 1 ns to 1 us and swept realigning edges, in the receiver check's trapezoidal setting, the trims' gear setting and gear at 2 ns) and `digital_path` (the receiver deck with no carrier, the frame pulled from DETN at each corner's '1' level) carry the bit clock's failures into benches of seconds; their results on the landed and the rebuilt oscillator are in doc/design_notes.rst. A check transient of the receiver deck that stops with a timestep too small is run again, at most twice, and each rerun is counted in the bench's figures.
 
-The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) were rerun by the same run, and all three were caught. In the same run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping its headroom, and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS with the rebuilt oscillator, and `make test` passed 195 tests. `signoff/abbwake.toml` passed 25 of its 26 specification rows and gave SIGNOFF OPEN, with clock_edges listed in `signoff/pending`; that commit's pending list also still named the two digital-path rows, which passed, and they have since been removed. The whole of `.ci/run` exited 0. The run took 31.2 minutes of wall time on 8 cores (this machine, with nothing else running), and the longest bench was the receiver at tt sample 1, 1298 CPU seconds with one rerun of its check (the others 765 to 903 s). Rows still open, and every part not built yet, are listed in `signoff/pending`.
+The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) were rerun by the same run, and all three were caught. In the same run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping its headroom, and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, and `make test` passed 195 tests. `signoff/abbwake.toml` passed 25 of its 26 specification rows and gave SIGNOFF OPEN, with clock_edges listed in `signoff/pending`. The whole of `.ci/run` exited 0 in 42.4 minutes of wall time on 8 cores, with `afe.toml` and `crossings.toml` running beside the specification table, and with eight simulations of `make seeds` and `make step-check` beside it at the lowest priority (about 2 % of a core each while CI ran). The receiver runs took 1149 to 1210 CPU seconds for the same 1.12 to 1.17 million check iterations that took 765 to 903 s in the run of commit 5733ef2 (31.2 minutes, 215 MOS devices against 198 now); the receiver runs of commit ce3327f, rerun on this machine the same day beside other simulations, took 1235 to 1287 s, so most of the difference is the machine's that day, and the two wall times do not compare the designs. No receiver, false-wake or ripple check stopped in this run. Rows still open, and every part not built yet, are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -66,7 +66,7 @@ make receiver          # installs the Python packages, builds the correlator mod
 make test              # installs the Python packages and runs the project's own tests (pytest)
 ```
 
-`make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`: `abbwake.toml` (the specification's rows), `afe.toml` (DRC, LVS and extraction of the drawn core, and its headroom row) and `crossings.toml` (each block's short benches at the crossings of supply, temperature and passive corners). The correlator's flow runs inside the flow bench; `make flow` runs it alone. Records too long for CI are make targets: `make rf-step` (the carrier's integration step in the receiver deck), `make step-check` (the receiver's edges at the chosen step and at half of it), `make seeds` (ten further mismatch draws of the receiver at tt), `make wake-40` (the receiver at tt on a 40-bit signature, about three CPU hours), `make op-table`, `make sweep` (the model's detection probability against RF power) and `make curves` (the datasheet's curves). Python packages are listed in `requirements.txt`.
+`make signoff` runs every configuration in `signoff/` one after another; `.ci/run` runs the same three, with `afe.toml` and `crossings.toml` on two cores each beside the specification table: `abbwake.toml` (the specification's rows), `afe.toml` (DRC, LVS and extraction of the drawn core, and its headroom row) and `crossings.toml` (each block's short benches at the crossings of supply, temperature and passive corners). The correlator's flow runs inside the flow bench; `make flow` runs it alone. Records too long for CI are make targets: `make rf-step` (the carrier's integration step in the receiver deck), `make step-check` (the receiver's edges at the chosen step and at half of it), `make seeds` (ten further mismatch draws of the receiver at tt), `make wake-40` (the receiver at tt on a 40-bit signature, about three CPU hours), `make op-table`, `make sweep` (the model's detection probability against RF power) and `make curves` (the datasheet's curves). Python packages are listed in `requirements.txt`.
 
 ## Ports
 
