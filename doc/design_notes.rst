@@ -143,10 +143,13 @@ A stopped transient is a NaN from one diverged Newton attempt
    How often this happens was measured on the same deck's trap analysis over the whole clock_edges sequence (about 250 us), rerun at 16 values of reltol from 2.55e-4 to 3.4e-4, which keep the circuit and its events and move the steps. Stopped runs out of 16: 4 as built; 4 with a 10 ns maximum step; 2 under gear; 4 and 4 with itl4 of 4 and 6 (itl4 of 100 stopped the single deck at the same instant); 3 with every accumulation capacitor an ideal one; 2 of 8 with every cmim an ideal capacitor; 5 of 8 with ideal resistors in the reference string; 8 with resistors in place of the bias pass switches; 1 with the header shorted; 4 of 8 with 300 fF on the rail; 4 and 8 with rshunt of 1e12 and 1e9; 5 of 8 with abstol 1e-10; 9, 6 and 5 with a slower hold reset, a slower expired inverter and no hold switch; 2 with 40 fF more on CLK, below, tripped_n, expired_n and data_n; and 5 with the dump latch and hold timer replaced by a pulse stretcher. With about one run in four stopping, 16 runs spread by about 1.7, so no change here moved the rate beyond its spread. The stops are therefore a property of ngspice 45's handling of OSDI devices after a failed Newton attempt, met at the fast edges of any circuit here, rather than of one node of the oscillator. The earlier attribution to the cmims' series resistors (above) came from single decks whose stops moved with any change, and the 16-run rates do not support it. The decks, the floating-point trap and the gdb scripts were scratch tools and are not kept.
 
 Dump latch replaced by a pulse stretcher
-   The dump latch (ten devices and two capacitors) and its hold timer (seven devices) are replaced by a pulse stretcher: the trip, through an inverter, pulls a 80 fF MIM node to VSS, one pb unit recharges it in about 170 ns, and two inverters turn its recharge into the dump's end. Nothing in the dump path regenerates, and a source follower on the align pulse lifts the stretcher past its threshold, so an align pulse ends a dump in progress and the ramp restarts with the align pulse, which a realigning edge just after a trip needs (see above). The small capacitors of relaxosc and bias are MIM again (the stops do not depend on them, see above), so relaxosc holds 77 MOS devices and bias 10, and the receiver deck 198. In ``signoff sim`` runs of the tree committed as 3230bf6, at tt the oscillator rows gave an error of 1.92 % at most (70 C, 1.32 V), a first edge at 0.536 UI and FTRIM code 23, and frequency trim a step of 2.84 %, 31.7 % down and 91.5 % up. ``clock_edges`` at tt, ss_cold and ff_hot with two samples each gave no wrong CLK rise in any setting that ran to its end (all three settings at tt and ff_hot, gear at 2 ns at both ss_cold samples and the trims' gear at sample 1), and stopped in trap at both ss_cold samples and in the trims' gear at sample 2, before the realigning edges of the shifted windows. In the run of ``.ci/run`` on a clean clone of commit 45bc27b (the same oscillator with 300 fF on the run latch, below), ``clock_edges`` ran every setting to its end at tt sample 1, ss_cold sample 1 and both ff_hot samples with no wrong CLK rise; at ss_cold sample 2 trap and gear at 2 ns ran through with none, trap through the shifted windows that had given clocks 54 ns late, and the trims' gear stopped at 119.4 us; at tt sample 2 trap stopped at 220.5 us and the trims' gear at 113.6 us, and gear at 2 ns ran through with none. The oscillator rows in that run: error at most 2.29 % (ff_hot, 1.08 V, 70 C), first edge 0.535 to 0.555 UI, trim step at most 2.86 %, reach 30.3 % down and 86.3 % up, FTRIM codes 8, 23 and 47 at ss_cold, tt and ff_hot; crossings passed.
+   The dump latch (ten devices and two capacitors) and its hold timer (seven devices) are replaced by a pulse stretcher: the trip, through an inverter, pulls a 80 fF MIM node to VSS, one pb unit recharges it in about 170 ns, and two inverters turn its recharge into the dump's end. Nothing in the dump path regenerates, and a source follower on the align pulse lifts the stretcher past its threshold, so an align pulse ends a dump in progress and the ramp restarts with the align pulse, which a realigning edge just after a trip needs (see above). The small capacitors of relaxosc and bias are MIM again (the stops do not depend on them, see above), so relaxosc holds 77 MOS devices and bias 10, and the receiver deck 198. Timed on the same machine and day, each beside seven other receiver simulations, the receiver at tt took 1292 CPU seconds on the deck of commit ce3327f and 1146 s on that of 45bc27b, 11 % less for the same 1.14 million check iterations. In ``signoff sim`` runs of the tree committed as 3230bf6, at tt the oscillator rows gave an error of 1.92 % at most (70 C, 1.32 V), a first edge at 0.536 UI and FTRIM code 23, and frequency trim a step of 2.84 %, 31.7 % down and 91.5 % up. ``clock_edges`` at tt, ss_cold and ff_hot with two samples each gave no wrong CLK rise in any setting that ran to its end (all three settings at tt and ff_hot, gear at 2 ns at both ss_cold samples and the trims' gear at sample 1), and stopped in trap at both ss_cold samples and in the trims' gear at sample 2, before the realigning edges of the shifted windows. In the run of ``.ci/run`` on a clean clone of commit 45bc27b (the same oscillator with 300 fF on the run latch, below), ``clock_edges`` ran every setting to its end at tt sample 1, ss_cold sample 1 and both ff_hot samples with no wrong CLK rise; at ss_cold sample 2 trap and gear at 2 ns ran through with none, trap through the shifted windows that had given clocks 54 ns late, and the trims' gear stopped at 119.4 us; at tt sample 2 trap stopped at 220.5 us and the trims' gear at 113.6 us, and gear at 2 ns ran through with none. The oscillator rows in that run: error at most 2.29 % (ff_hot, 1.08 V, 70 C), first edge 0.535 to 0.555 UI, trim step at most 2.86 %, reach 30.3 % down and 86.3 % up, FTRIM codes 8, 23 and 47 at ss_cold, tt and ff_hot; crossings passed.
 
 Run latch set with no input moving
    In the run of ``.ci/run`` on a clean clone of commit 3230bf6, ``digital_path`` at ff_hot sample 1 woke but gave false_start_aborted = 0: the false start raised no START pulse. The check's deck, rerun by hand with the oscillator's nodes saved, showed the run latch flip in one step of 6.4 ns at 37.26 us, 60 ns before DATA rose, with DATA, delayed, STOP and PD all still low: run went from 0 to 0.93 V and idle from 1.32 to 0.13 V, and the oscillator then ran, so the DATA edge found it running and sent no START. Nothing in the circuit drives that flip: the Newton attempt converged on the latch's other state. The same deck flipped the latch with the accumulation capacitors of commit 5733ef2 in place of the 74 fF MIM ones, and did not with 1 um latch devices or with 300 fF MIM capacitors on idle and run. Longer devices would raise the power-down leakage (see below), so the latch's nodes now carry 300 fF each; its regeneration stays a few ns against the 150 ns start pulse. With it all fifteen ``digital_path`` runs woke and aborted the false start (``signoff sim`` on the tree committed as 45bc27b).
+
+Records of the step check and of ten further draws
+   Both ran on commit 45bc27b on this machine, at the lowest priority beside and then after CI's run, as the commands of the two make targets run directly after one ``make all``. ``make step-check`` (the receiver at tt, nominal devices, afe extracted, at the chosen step and at half of it): both runs woke, 88.0932 and 88.0928 us after release, with the false start aborted and no check rerun, in 1147 and 2460 CPU seconds (1.14 and 2.49 million check iterations). Each run gave 34 edges of DATA, START, STOP, CLK and WAKE, the same number of each kind in the same order but for the last two: WAKE and STOP, which the correlator drives from the same CLK edge, crossed half VDD 0.1 ns apart in one order at the chosen step and together in the other at half of it, so ``benches/edges.py``, which compares the order strictly, printed same_sequence = 0. Paired in order within each kind, CLK edges moved by at most 7.6 ns, START by 6.5 ns, DATA's rises by 6.4 ns and its falls by 22.1 ns, and WAKE by 0.45 ns. ``make seeds`` (ten mismatch draws at tt from seed 1001, and the nominal run): all eleven woke, 87.89 to 88.20 us after release, and aborted the false start; the check of sample 2 stopped with a timestep too small and finished on its rerun (1865 CPU seconds against 1106 to 1146 s for the others). ``make wake-40`` was started on commit 3230bf6 at the lowest priority beside CI and stopped unfinished when the run latch's capacitors changed; the 40-bit mode has not woken on transistors.
 
 Power-down leakage of the rebuilt oscillator
    Measured by an operating point at ff, bcs, 1.32 V, 70 C with PD high, bias and relaxosc alone: the first cut drew 50.9 nA, 32 nA of it through the comparators' gain devices against their idle pull-ups. Foot switches, narrower gates and longer minimum-size devices brought it to 14.4 nA. The landed oscillator drew 28.7 nA in the same run. The Schmitt trigger and the latches at 0.5 um and 1 um raised it to 26.2 nA, because in this process a 0.5 um or 1 um NMOS leaks about three times a 0.2 um one (reverse short-channel effect). With the run latch and the Schmitt trigger back at 0.2 um it draws 19.0 nA, and 19.1 nA with the latch capacitors of commit 429bd48.

@@ -106,7 +106,7 @@ The plan was reviewed before design by reading and calculation, against the spec
      - At a truncation tolerance of 3 the landed oscillator sent a CLK edge 40 ns after START, and at 5 its run latch dropped during the valid frame: its logic raced.
      - high
      - The oscillator is rebuilt with static logic and a defined idle state: a whole-bit ramp whose clock is a second comparator at half the reference, a run latch set by the delayed DATA edge, and a pulse stretcher that holds the dump with no latch (design notes). Transients that stop with a timestep too small remain: each is one Newton attempt that diverged into NaN in the PSP model, from which ngspice 45 does not recover (design notes). The receiver bench runs a trim or check transient that stops short once more, and twice for a check.
-     - The project rows ``clock_edges``, ``digital_path_wake`` and ``digital_path_false_start``; ``make step-check`` (not run on this design, listed in ``signoff/pending``).
+     - The project rows ``clock_edges``, ``digital_path_wake`` and ``digital_path_false_start``; ``make step-check``, run on commit 45bc27b (design notes; the strict order check still fails on a tie of WAKE and STOP, listed in ``signoff/pending``).
    * - R17
      - The landed oscillator realigned on falling DATA edges of 200 ns to 1 us and changed its clock with the integration method; its divider's master was a capacitor and CLK was held by a weak keeper.
      - high
