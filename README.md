@@ -55,7 +55,7 @@ Every figure below is from the run of `.ci/run` on a clean clone of commit 45bc2
 
 The short benches `clock_edges` (bias and the oscillator alone, under falling DATA edges of 1 ns to 1 us and swept realigning edges, in the receiver check's trapezoidal setting, the trims' gear setting and gear at 2 ns) and `digital_path` (the receiver deck with no carrier, the frame pulled from DETN at each corner's '1' level) carry the bit clock's failures into benches of seconds; their results on the landed and the rebuilt oscillator are in doc/design_notes.rst. A check transient of the receiver deck that stops with a timestep too small is run again, at most twice, and each rerun is counted in the bench's figures.
 
-The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) were rerun by the same run, and all three were caught. In the same run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping its headroom, and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, and `make test` passed 195 tests. `signoff/abbwake.toml` passed 25 of its 26 specification rows and gave SIGNOFF OPEN, with clock_edges listed in `signoff/pending`. The whole of `.ci/run` exited 0 in 42.4 minutes of wall time on 8 cores, with `afe.toml` and `crossings.toml` running beside the specification table, and with eight simulations of `make seeds` and `make step-check` beside it at the lowest priority (about 2 % of a core each while CI ran). The receiver runs took 1149 to 1210 CPU seconds for the same 1.12 to 1.17 million check iterations that took 765 to 903 s in the run of commit 5733ef2 (31.2 minutes, 215 MOS devices against 198 now); the receiver runs of commit ce3327f, rerun on this machine the same day beside other simulations, took 1235 to 1287 s, so most of the difference is the machine's that day, and the two wall times do not compare the designs. Timed on the same machine and day, each beside seven other receiver simulations, the receiver at tt took 1292 CPU seconds on the deck of commit ce3327f and 1146 s on that of 45bc27b, 11 % less for the same 1.14 million check iterations. No receiver, false-wake or ripple check stopped in this run. Rows still open, and every part not built yet, are listed in `signoff/pending`.
+The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) were rerun by the same run, and all three were caught. In the same run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping its headroom, and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, and `make test` passed 195 tests. `signoff/abbwake.toml` passed 25 of its 26 specification rows and gave SIGNOFF OPEN, with clock_edges listed in `signoff/pending`. The whole of `.ci/run` exited 0 in 42.4 minutes of wall time on 8 cores (a clone outside the project's folder, so the lock check had no ../shared and was not applicable; a second run on a clean clone of commit f84acc5 beside the project, the same design, exited 0 in 41.9 minutes with nothing else running, the same verdicts and figures, and the lock check passed), with `afe.toml` and `crossings.toml` running beside the specification table, and with eight simulations of `make seeds` and `make step-check` beside it at the lowest priority (about 2 % of a core each while CI ran). The receiver runs took 1149 to 1210 CPU seconds for the same 1.12 to 1.17 million check iterations that took 765 to 903 s in the run of commit 5733ef2 (31.2 minutes, 215 MOS devices against 198 now); the receiver runs of commit ce3327f, rerun on this machine the same day beside other simulations, took 1235 to 1287 s, so most of the difference is the machine's that day, and the two wall times do not compare the designs. Timed on the same machine and day, each beside seven other receiver simulations, the receiver at tt took 1292 CPU seconds on the deck of commit ce3327f and 1146 s on that of 45bc27b, 11 % less for the same 1.14 million check iterations. No receiver, false-wake or ripple check stopped in this run. Rows still open, and every part not built yet, are listed in `signoff/pending`.
 
 ## Set-up and use
 
