@@ -44,8 +44,8 @@ save v(data) v(clk)
 * period and first-edge latency, to place the events
 let supply = @vsupply[dc]
 let half = supply / 2
-option method=gear trtol=1 reltol=1e-4
-tran 20n 20u 0 100n
+option method=trap trtol=1 reltol=1e-4
+tran 20n 20u 0 5n
 meas tran edge when v(data)=$&half rise=1
 meas tran first when v(clk)=$&half rise=1
 meas tran second when v(clk)=$&half rise=2
@@ -53,8 +53,8 @@ let period = second - first
 let latency = first - edge
 
 * sequence of data transitions, rising and falling in turn
-* three phases, three fall times and shifts in 50 ns steps keep a run near 3 CPU minutes at tt, because
-* every microsecond of sequence costs about 0.7 CPU seconds over the three settings (0.45 in the fine one)
+* three phases, three fall times and shifts in 50 ns steps keep a run near 5 CPU minutes, because every
+* microsecond of sequence costs about 1 CPU second over the three settings at the 5 ns and 2 ns steps
 compose phases values 0.02 0.5 0.95
 compose slopes values 1n 100n 1u
 let shifts = 50n * (vector(11) - 5)
@@ -139,16 +139,17 @@ while m < total
 end
 alter @vdata[pwl] = points
 
-* receiver deck's check; a deck without xspice would keep trtol 7, so it is set here
+* receiver deck's check, with its largest step of 5 ns; a deck without xspice would keep trtol 7,
+* so it is set here
 option method=trap trtol=1 reltol=3e-4
 echo trtol_receiver = $trtol
-tran 0.5n $finish 0 100n
+tran 0.5n $finish 0 5n
 wrdata clock_edges_receiver.txt v(data) v(clk)
 
-* trims' setting, trtol 1 as in the receiver deck that runs them
-option method=gear trtol=1 reltol=1e-4
+* trims' setting: trap at trtol 1, reltol 1e-4 and a largest step of 5 ns, as in the receiver deck
+option method=trap trtol=1 reltol=1e-4
 echo trtol_trims = $trtol
-tran 20n $finish 0 100n
+tran 20n $finish 0 5n
 wrdata clock_edges_trims.txt v(data) v(clk)
 
 * oscillator bench's own setting

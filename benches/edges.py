@@ -29,10 +29,49 @@ def read_edges(path):
     return edges
 
 
+# the correlator's outputs: it drives them from one CLK edge, so edges of these that follow one
+# another with no other edge between them are one event, and their order inside it is not timing
+CORRELATOR_OUTPUTS = ("v(xdut.start)", "v(xdut.stop)", "v(wake)")
+
+
+def events(edges):
+    """The run's edges as a sequence of events: each edge alone, but a run of correlator-output edges
+    with no other edge between them taken as one event, its edges sorted by signal and direction."""
+    sequence = []
+    group = []
+    for _, name, kind in edges:
+        if name in CORRELATOR_OUTPUTS:
+            group.append((name, kind))
+            continue
+        if group:
+            sequence.append(tuple(sorted(group)))
+            group = []
+        sequence.append(((name, kind),))
+    if group:
+        sequence.append(tuple(sorted(group)))
+    return sequence
+
+
+def occurrences(edges):
+    """Each edge's time keyed by its signal, direction and how many such edges came before it."""
+    seen = {}
+    keyed = {}
+    for moment, name, kind in edges:
+        count = seen.get((name, kind), 0)
+        seen[(name, kind)] = count + 1
+        keyed[(name, kind, count)] = moment
+    return keyed
+
+
 def compare(first, second):
-    """Whether two runs give the same edges in the same order, and the largest shift between them."""
-    same = [(name, kind) for _, name, kind in first] == [(name, kind) for _, name, kind in second]
-    shift = max(abs(a[0] - b[0]) for a, b in zip(first, second)) if same else float("nan")
+    """Whether two runs give the same events in the same order, and the largest shift between
+    edges paired by signal, direction and count."""
+    same = events(first) == events(second)
+    if same:
+        one, other = occurrences(first), occurrences(second)
+        shift = max(abs(one[key] - other[key]) for key in one)
+    else:
+        shift = float("nan")
     return {"edges": len(first), "edges_half_step": len(second), "same_sequence": int(same), "largest_shift_ns": shift * 1e9}
 
 

@@ -29,18 +29,23 @@ RF_XTRTOL = 1
 # the ripple run's check carries no carrier, so only the ripple's own edges need resolving
 BASEBAND_XTRTOL = 7
 
-# the trims carry no carrier, and gear carried the fine sweep of tt sample 1 through DATA and clock
-# edges where trap stopped with a timestep too small
-TRIM_METHOD = "gear"
+# the largest step of every trim and check transient: the oscillator's own edges come with no
+# breakpoint, and a Newton attempt that meets one on a longer step can diverge into NaN inside the
+# PSP model, which ends the transient (design notes); on the clock_edges deck, runs at 16 values of
+# reltol each, trap stopped 3 times in 16 at 100 ns and none in 48 at 5 ns (tt sample 2, ss_cold
+# sample 2, ff_hot sample 1), while gear at tt sample 2 stopped 2 times in 16 at 5 ns and at 2 ns
+MAX_STEP = 5e-9
+# so the trims, which carry no carrier, run trap as the check does, at their own reltol
+TRIM_METHOD = "trap"
 # a trim transient that stops short with a timestep too small at an oscillator edge (design review
-# R16) is run again with trap, then with gear at half the maximum step; each attempt is a whole
+# R16) is run again at half and then at a quarter of the largest step; each attempt is a whole
 # transient from power-down release, and the bench counts them in its log
-TRIM_RETRIES = (("trap", 100e-9), ("gear", 50e-9))
+TRIM_RETRIES = (("trap", MAX_STEP / 2), ("trap", MAX_STEP / 4))
 # a check that stops short with a timestep too small is run again from power-down release: trap at half
 # and then at a quarter of the maximum step where the deck carries the carrier, trap and then gear at
 # half the maximum step where it carries none
-CHECK_RETRIES_CARRIER = (("trap", 50e-9), ("trap", 25e-9))
-CHECK_RETRIES_BASEBAND = (("trap", 50e-9), ("gear", 50e-9))
+CHECK_RETRIES_CARRIER = (("trap", MAX_STEP / 2), ("trap", MAX_STEP / 4))
+CHECK_RETRIES_BASEBAND = (("trap", MAX_STEP / 2), ("gear", MAX_STEP / 2))
 # the ripple run's check carries no carrier; at reltol 1e-3 it took 2.3 times fewer iterations over
 # 12 us at ff_hot and moved the peak-to-peak baseband ripple from 14.08 to 14.12 mV
 BASEBAND_RELTOL = 1e-3
@@ -192,6 +197,11 @@ def after_reset(temp, half_step, method="trap", reltol=RELTOL):
     return [f"option temp={temp:g}", f"option method={method}", f"option reltol={reltol / 8 if half_step else reltol:g}"]
 
 
+def largest_step(half_step):
+    """The largest step of a trim or check transient, halved in a half-step run."""
+    return MAX_STEP / 2 if half_step else MAX_STEP
+
+
 def reruns(counter, attempts, stop, saved, temp, half_step, print_step, reltol=RELTOL):
     """Control lines that run a transient again from the start, once for each (method, maximum step),
     while it stops short of its end, and count the attempts in the variable counter."""
@@ -203,7 +213,7 @@ def reruns(counter, attempts, stop, saved, temp, half_step, print_step, reltol=R
             "  reset",
             *[f"  {line}" for line in after_reset(temp, half_step, method, reltol)],
             f"  save {saved}",
-            f"  tran {print_step} {stop:.9g} 0 {limit:.9g}",
+            f"  tran {print_step} {stop:.9g} 0 {limit / 2 if half_step else limit:.9g}",
             "end",
         ]
     return lines
@@ -215,7 +225,7 @@ def trim_transient(name, stop, saved, half_step):
         "reset",
         *after_reset(TRIM_TEMP, half_step, TRIM_METHOD),
         f"save {saved}",
-        f"tran 20n {stop:.9g} 0 100n",
+        f"tran 20n {stop:.9g} 0 {largest_step(half_step):.9g}",
         # a variable, not a vector, because each transient makes a new current plot
         f"set {name}_retries = 0",
     ]
@@ -438,7 +448,7 @@ def check_control(case, corner_vdd, corner_temp, table, half_step=False):
         *after_reset(corner_temp, half_step, reltol=BASEBAND_RELTOL if case.ripple else CARRIER_RELTOL),
         f"save {saved}",
         # the waveforms are written on the print step after linearize, and a CLK pulse lasts about 2 ns
-        f"tran 0.5n {case.stop:.9g} 0 100n",
+        f"tran 0.5n {case.stop:.9g} 0 {largest_step(half_step):.9g}",
         *check_retries(case, corner_temp, half_step, saved),
         "linearize",
         f"wrdata {table} {saved}",
@@ -542,8 +552,9 @@ def figures(case, table, values, corner_vdd):
         if any(quiet[0] < edge < quiet[1] for edge in crossings(time, table["v(clk)"], half)):
             raise MeasurementError("the oscillator ran in the window of the idle current")
         result["idle_current_ua"] = mean(time, current, *quiet) * 1e6
-        threshold = (values["thr_trim"] - values["thr_zero"]) * values["thr_step_mv"]
-        result["threshold_ratio"] = threshold / result["one_level_mv"]
+        # the threshold at the corner's own supply and temperature (design review R19): the trimmed
+        # idle DETP - DETN sits that far below the trip, and a '1' lifts it by the '1' level
+        result["threshold_ratio"] = -idle_level(case, table) * 1e3 / result["one_level_mv"]
     result["trim_retries"] = trim_retries(values)
     result["check_retries"] = values.get("check_retries", 0)
     result["thr_code"] = values["thr_trim"]
@@ -553,11 +564,17 @@ def figures(case, table, values, corner_vdd):
     return result
 
 
+def idle_level(case, table):
+    """DETP - DETN with no RF just before the frame, after the trims, in volts."""
+    difference = table["v(xdut.detp)"] - table["v(xdut.detn)"]
+    return mean(table["time"], difference, case.frame_start - 4e-6, case.frame_start - 0.2e-6)
+
+
 def one_level(case, table):
     """Change of DETP - DETN from the idle level before the frame to the end of its first bit."""
     time = table["time"]
     difference = table["v(xdut.detp)"] - table["v(xdut.detn)"]
-    idle = mean(time, difference, case.frame_start - 4e-6, case.frame_start - 0.2e-6)
+    idle = idle_level(case, table)
     one = mean(time, difference, case.frame_start + 3.5e-6, case.frame_start + 4.9e-6)
     if one - idle <= 0:
         raise MeasurementError("the '1' level does not rise above the idle level")

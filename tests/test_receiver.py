@@ -6,7 +6,7 @@ from waveform import MeasurementError
 
 
 def table(case, wake_at=None, stop_at=None, clk_edges=(), one_mv=60.0, idle_ua=4.0, pd_na=30.0,
-          false_start=True, abort_at=None):
+          false_start=True, abort_at=None, threshold_mv=14.0):
     time = np.arange(0, case.stop + 5e-9, 10e-9)
     def step(at):
         return np.where(time >= at, 1.2, 0.0) if at is not None else np.zeros_like(time)
@@ -25,7 +25,8 @@ def table(case, wake_at=None, stop_at=None, clk_edges=(), one_mv=60.0, idle_ua=4
         aborted = case.false_start + 3.2e-6 if abort_at is None else abort_at
         stop = np.maximum(stop, pulse(aborted, case.frame_start - aborted))
     current = np.where(time < receiver.RELEASE, pd_na * 1e-9, idle_ua * 1e-6)
-    detn = np.full_like(time, 0.95)
+    # the trimmed idle DETP - DETN lies threshold_mv below the trip, which the table puts at 0
+    detn = np.full_like(time, 0.95 + threshold_mv * 1e-3)
     frame = case.frame_start
     detn[(time >= frame) & (time < frame + receiver.BIT)] -= one_mv * 1e-3
     return {"time": time, "v(wake)": step(wake_at), "v(data)": data, "v(clk)": clk, "v(xdut.start)": start,
@@ -44,8 +45,18 @@ def test_receiver_figures_have_known_answers():
     assert result["pd_current_na"] == pytest.approx(30.0, rel=0.02)
     assert result["idle_current_ua"] == pytest.approx(4.0, rel=1e-6)
     assert result["one_level_mv"] == pytest.approx(60.0, rel=0.01)
-    assert result["threshold_ratio"] == pytest.approx(28.0 / 60.0, rel=0.01)
+    assert result["threshold_ratio"] == pytest.approx(14.0 / 60.0, rel=0.01)
     assert result["false_start_aborted"] == 1 and result["thr_step_mv"] == 2.0
+
+
+def test_threshold_ratio_is_read_in_the_check_not_from_the_trim_codes():
+    case = receiver.scenario("receiver")
+    # the trim's codes and step (VALUES) would give (2 + 12) * 2 mV = 28 mV; the check holds 7 mV
+    result = receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6, threshold_mv=7.0), VALUES, 1.2)
+    assert result["threshold_ratio"] == pytest.approx(7.0 / 60.0, rel=0.01)
+    # an idle level above the trip reads as a negative threshold, not as its size
+    result = receiver.figures(case, table(case, wake_at=90e-6, stop_at=90e-6, threshold_mv=-7.0), VALUES, 1.2)
+    assert result["threshold_ratio"] == pytest.approx(-7.0 / 60.0, rel=0.01)
 
 
 def test_a_wake_before_the_frame_is_no_correct_wake():
@@ -212,7 +223,7 @@ def test_each_retried_trim_accounts_for_one_aborted_transient():
 def test_a_stopped_check_runs_again_with_trap_on_the_carrier_and_gear_without_it():
     control = receiver.check_control(receiver.scenario("receiver"), 1.2, 27.0, "table.txt")
     trans = [line.strip() for line in control if line.strip().startswith("tran ")]
-    assert trans == ["tran 0.5n 0.000102 0 100n", "tran 0.5n 0.000102 0 5e-08", "tran 0.5n 0.000102 0 2.5e-08"]
+    assert trans == ["tran 0.5n 0.000102 0 5e-09", "tran 0.5n 0.000102 0 2.5e-09", "tran 0.5n 0.000102 0 1.25e-09"]
     assert control.count("if time[length(time) - 1] lt 0.000101999") == 2
     assert [line.strip() for line in control if "method" in line] == ["option method=trap"] * 3
     assert control.index("echo check_retries = $check_retries") > control.index("  set check_retries = 2")
@@ -221,7 +232,7 @@ def test_a_stopped_check_runs_again_with_trap_on_the_carrier_and_gear_without_it
         control = receiver.check_control(case, 1.2, 27.0, "table.txt")
         assert [line.strip() for line in control if "method" in line] == ["option method=trap"] * 2 + ["option method=gear"]
         assert [line.strip() for line in control if line.strip().startswith("tran ")][1:] == \
-            [f"tran 0.5n {case.stop:.9g} 0 5e-08"] * 2
+            [f"tran 0.5n {case.stop:.9g} 0 2.5e-09"] * 2
 
 
 def test_a_crash_or_a_missing_library_or_a_failed_trim_is_a_verdict():
@@ -232,12 +243,12 @@ def test_a_crash_or_a_missing_library_or_a_failed_trim_is_a_verdict():
         receiver.run_verdict("fine_retries = two\n", 0)
 
 
-def test_trim_retries_run_trap_then_gear_at_half_the_step_then_fail():
+def test_trim_retries_run_trap_at_half_and_a_quarter_of_the_step_then_fail():
     lines = receiver.trim_transient("fine", 87.5e-6, "v(data)", False)
     trans = [line.strip() for line in lines if line.strip().startswith("tran ")]
     methods = [line.strip() for line in lines if line.strip().startswith("option method")]
-    assert trans == ["tran 20n 8.75e-05 0 100n", "tran 20n 8.75e-05 0 1e-07", "tran 20n 8.75e-05 0 5e-08"]
-    assert methods == ["option method=gear", "option method=trap", "option method=gear"]
+    assert trans == ["tran 20n 8.75e-05 0 5e-09", "tran 20n 8.75e-05 0 2.5e-09", "tran 20n 8.75e-05 0 1.25e-09"]
+    assert methods == ["option method=trap"] * 3
     assert lines[-3:] == ["  echo trim_failed = 7", "  quit 1", "end"]
     assert lines.count("if time[length(time) - 1] lt 8.7499e-05") == 3
 
@@ -248,6 +259,11 @@ def test_the_check_runs_at_its_own_reltol_and_an_eighth_of_it_at_half_step():
         assert [line.strip() for line in control if "reltol" in line] == [f"option reltol={expected}"] * 3
     half = receiver.check_control(receiver.scenario("receiver"), 1.2, 27.0, "table.txt", half_step=True)
     assert [line.strip() for line in half if "reltol" in line] == ["option reltol=3.75e-05"] * 3
+    # and at half the largest step, in the first run and in each rerun
+    trans = [line.strip() for line in half if line.strip().startswith("tran ")]
+    assert trans == ["tran 0.5n 0.000102 0 2.5e-09", "tran 0.5n 0.000102 0 1.25e-09", "tran 0.5n 0.000102 0 6.25e-10"]
+    trims = [line.strip() for line in receiver.trim_transient("fine", 87.5e-6, "v(data)", True) if line.strip().startswith("tran ")]
+    assert trims == ["tran 20n 8.75e-05 0 2.5e-09", "tran 20n 8.75e-05 0 1.25e-09", "tran 20n 8.75e-05 0 6.25e-10"]
 
 
 def test_trims_keep_the_deck_reltol_and_rf_step_runs_at_the_carrier_setting():
@@ -350,7 +366,7 @@ def test_digital_path_deck_pulls_the_frame_from_detn_with_the_carrier_envelope()
 def test_digital_path_checks_at_the_receiver_setting():
     control = receiver.check_control(receiver.scenario("digital_path"), 1.32, 70.0, "table.txt")
     assert "option reltol=0.0003" in control and "option method=trap" in control
-    assert "tran 0.5n 0.000102 0 100n" in control and "linearize" in control
+    assert "tran 0.5n 0.000102 0 5e-09" in control and "linearize" in control
     assert "alterparam rf_on=1" in control and not any("xtrtol" in line for line in control)
 
 
