@@ -149,7 +149,21 @@ Run latch set with no input moving
    In the run of ``.ci/run`` on a clean clone of commit 3230bf6, ``digital_path`` at ff_hot sample 1 woke but gave false_start_aborted = 0: the false start raised no START pulse. The check's deck, rerun by hand with the oscillator's nodes saved, showed the run latch flip in one step of 6.4 ns at 37.26 us, 60 ns before DATA rose, with DATA, delayed, STOP and PD all still low: run went from 0 to 0.93 V and idle from 1.32 to 0.13 V, and the oscillator then ran, so the DATA edge found it running and sent no START. Nothing in the circuit drives that flip: the Newton attempt converged on the latch's other state. The same deck flipped the latch with the accumulation capacitors of commit 5733ef2 in place of the 74 fF MIM ones, and did not with 1 um latch devices or with 300 fF MIM capacitors on idle and run. Longer devices would raise the power-down leakage (see below), so the latch's nodes now carry 300 fF each; its regeneration stays a few ns against the 150 ns start pulse. With it all fifteen ``digital_path`` runs woke and aborted the false start (``signoff sim`` on the tree committed as 45bc27b).
 
 Records of the step check and of ten further draws
-   Both ran on commit 45bc27b on this machine, at the lowest priority beside and then after CI's run, as the commands of the two make targets run directly after one ``make all``. ``make step-check`` (the receiver at tt, nominal devices, afe extracted, at the chosen step and at half of it): both runs woke, 88.0932 and 88.0928 us after release, with the false start aborted and no check rerun, in 1147 and 2460 CPU seconds (1.14 and 2.49 million check iterations). Each run gave 34 edges of DATA, START, STOP, CLK and WAKE, the same number of each kind in the same order but for the last two: WAKE and STOP, which the correlator drives from the same CLK edge, crossed half VDD 0.1 ns apart in one order at the chosen step and together in the other at half of it, so ``benches/edges.py``, which compares the order strictly, printed same_sequence = 0. Paired in order within each kind, CLK edges moved by at most 7.6 ns, START by 6.5 ns, DATA's rises by 6.4 ns and its falls by 22.1 ns, and WAKE by 0.45 ns. ``make seeds`` (ten mismatch draws at tt from seed 1001, and the nominal run): all eleven woke, 87.89 to 88.20 us after release, and aborted the false start; the check of sample 2 stopped with a timestep too small and finished on its rerun (1865 CPU seconds against 1106 to 1146 s for the others). ``make wake-40`` was started on commit 3230bf6 at the lowest priority beside CI and stopped unfinished when the run latch's capacitors changed; the 40-bit mode has not woken on transistors.
+   Both ran on commit 45bc27b on this machine, at the lowest priority beside and then after CI's run, as the commands of the two make targets run directly after one ``make all``. ``make step-check`` (the receiver at tt, nominal devices, afe extracted, at the chosen step and at half of it): both runs woke, 88.0932 and 88.0928 us after release, with the false start aborted and no check rerun, in 1147 and 2460 CPU seconds (1.14 and 2.49 million check iterations). Each run gave 34 edges of DATA, START, STOP, CLK and WAKE, the same number of each kind in the same order but for the last two: WAKE and STOP, which the correlator drives from the same CLK edge, crossed half VDD 0.1 ns apart in one order at the chosen step and together in the other at half of it, so ``benches/edges.py``, which compares the order strictly, printed same_sequence = 0. Paired in order within each kind, CLK edges moved by at most 7.6 ns, START by 6.5 ns, DATA's rises by 6.4 ns and its falls by 22.1 ns, and WAKE by 0.45 ns. ``make seeds`` (ten mismatch draws at tt from seed 1001, and the nominal run): all eleven woke, 87.89 to 88.20 us after release, and aborted the false start; the check of sample 2 stopped with a timestep too small and finished on its rerun (1865 CPU seconds against 1106 to 1146 s for the others). ``make wake-40`` was started on commit 3230bf6 at the lowest priority beside CI and stopped unfinished when the run latch's capacitors changed. It ran to its end on commit 6a43ff2 (the receiver at tt, nominal, the 40-bit signature with LEN40 high, afe extracted, 100 ns largest step), at low priority beside other simulations: it woke 248.02 us after release, the check stopped once with a timestep too small at 162.37 us and finished on its rerun, and ngspice took 8015 CPU seconds.
+
+A largest step of 5 ns in trims and check
+   The stops of the oscillator alone depend on the largest step, not on the circuit. On the clock_edges deck of tt sample 2 (the deck that ``signoff sim`` wrote for commit 6a43ff2), each setting run alone at 16 values of reltol from 2.55e-4 to 3.4e-4 over the whole 284 us sequence: trap stopped in 3 of 16 runs at a 100 ns largest step and in none at 5 ns or 2 ns; gear at trtol 1 stopped in 2 of 16 at 5 ns and in 2 of 16 at 2 ns. Trap at 5 ns also stopped none of 16 on the decks of ss_cold sample 2 and ff_hot sample 1, and none of 16 at reltol 0.85e-4 to 1.15e-4 on the tt deck, 64 runs in all. An oscillator edge comes with no breakpoint, and the failed attempts began on steps of several nanoseconds as an edge started; trap's companion conductance, 2C/h against gear's 1.5C/h, keeps the Jacobian further from singular while a regenerative stage switches, which fits trap stopping less than gear at the same step. The trims and the check now run at a largest step of 5 ns, the trims under trap at their reltol of 1e-4 (they ran gear at 100 ns, chosen when the landed oscillator stopped trap), and the reruns after a stop at half and a quarter of it; a half-step run halves it too. ``clock_edges`` follows the deck: its receiver and trims settings are trap at 5 ns, at reltol 3e-4 and 1e-4. In ``signoff sim`` of the tree committed as 2c6220e, ``clock_edges`` at tt, ss_cold and ff_hot with two samples each ran every setting to its end with no wrong CLK rise (27.6 CPU minutes for the six runs). Side by side on this machine, the receiver at tt nominal took 1203 CPU seconds at 100 ns (1.140 million check iterations) and 1288 s at 5 ns (1.170 million), 7 % more; it woke 88.093 and 88.095 us after release, and ``benches/edges.py`` gave the same 34 edges, largest shift 2.3 ns.
+
+Whole-deck stops at comparator-driven DATA edges
+   In the same ``signoff sim`` of 2c6220e, ``digital_path`` met both rows in all 15 runs, but 3 checks (tt sample 2 at 67.38 us, ss_cold sample 1 at 38.70 us, ff_hot sample 2 at 37.31 us) and one fine trim (ss_cold sample 1) finished on their reruns. The ff_hot sample 2 check, cut to its first 40 us with the trims' codes fixed (THR 3, FTRIM 42), stops in 16 CPU seconds at 37.3071 us, as the comparator's gain stage takes N2 from 1.32 to 0.63 V and DATA, its output, rises through 0.78 V while relaxosc's Schmitt trigger on DATA switches (datanmid from 1.13 to 0.49 V). The same short deck ran through at 16 reltol values from 2.55e-4 to 3.4e-4, both at 5 ns and at 2 ns, so at this edge a stop is rarer than one in 16. In ``clock_edges`` DATA comes from a stiff source through 1 kohm and passes the Schmitt trigger in about a nanosecond; here the comparator drives it, so the Schmitt trigger's feedback pair switches from a soft node. No fix is built; the receiver bench's reruns carry these runs, and the pending list says so.
+
+Threshold ratio read in the check transient
+   The receiver bench printed the threshold ratio as the trim's one-code DAC step times the codes between the zero code and the trimmed code, over the corner's '1' level (design review R19). It now reads the trimmed idle DETP - DETN before the frame in the check transient, at the corner's supply and temperature, against the '1' level in the same transient. At tt nominal the two differ by nearly two: 0.198 from the codes and 0.366 measured (``signoff sim`` of the receiver at tt on 2c6220e: idle -25.1 mV, '1' level 68.6 mV). An operating point of bias and the afe schematic at tt, stepping THR, gives DETP - DETN of 0.92 mV at code -14 and -23.38 mV at code 1: 1.62 mV a code on average, while single codes move it by 1.16 mV (bit 0 alone) to 3.79 mV (the carry from -1 to 0). The bits are single fingers whose current per width rises with width (see "Binary weights off by up to 37 %"), and the search's step is read where only bit 0 changes, so the codes understate the threshold. The wider fixed source (14 um) likewise carries more than 14 units of bit 0. This bears on the design threshold for -50 dBm and is listed in ``signoff/pending``.
+
+   In the run of ``.ci/run`` on a clean clone of 2c6220e (exit 0 in 46.4 minutes, abbwake SIGNOFF PASS with all 26 rows met), ``clock_edges`` met its row at every corner and sample with no stopped transient. ``make step-check`` on the same commit (the receiver at tt, nominal, afe extracted, at the 5 ns largest step and at half of it) gave the same 34 edges in the same events, largest shift 22.0 ns.
+
+Edges of one correlator clock taken as one event
+   ``benches/edges.py`` compared the two runs' edge orders strictly, so WAKE and STOP, which the correlator drives from one CLK edge, read as a different sequence when they crossed 0.1 ns apart in opposite orders. Edges of START, STOP and WAKE that follow one another with no other edge between them are now one event, compared as a set, and shifts are taken between edges paired by signal, direction and count. A DATA or CLK edge between two correlator edges still orders them, and a missing edge in such a pair is still a different sequence (tests/test_edges.py).
 
 Power-down leakage of the rebuilt oscillator
    Measured by an operating point at ff, bcs, 1.32 V, 70 C with PD high, bias and relaxosc alone: the first cut drew 50.9 nA, 32 nA of it through the comparators' gain devices against their idle pull-ups. Foot switches, narrower gates and longer minimum-size devices brought it to 14.4 nA. The landed oscillator drew 28.7 nA in the same run. The Schmitt trigger and the latches at 0.5 um and 1 um raised it to 26.2 nA, because in this process a 0.5 um or 1 um NMOS leaks about three times a 0.2 um one (reverse short-channel effect). With the run latch and the Schmitt trigger back at 0.2 um it draws 19.0 nA, and 19.1 nA with the latch capacitors of commit 429bd48.

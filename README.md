@@ -51,11 +51,11 @@ Every figure below is from the run of `.ci/run` on a clean clone of commit 45bc2
 | detector_level_agreement (project) | 1 dB or less | 0.49 dB (ff_hot), model against the extracted afe | met |
 | false_start_aborted (project) | 1, every corner, 2 samples | 1 in all 6 runs | met |
 | digital_path_wake, digital_path_false_start (project) | 1, every corner, 5 samples | woke and aborted the false start in all 15 runs, 87.9 to 88.5 us; three checks ran again after a stop | met |
-| clock_edges (project) | no wrong CLK rise | 0 at tt sample 1, ss_cold sample 1 and both ff_hot samples; at tt sample 2 and ss_cold sample 2 a transient stopped with a timestep too small and the windows after the stop count as wrong, while every setting that ran to its end gave 0 | open |
+| clock_edges (project) | no wrong CLK rise | 0 in every run and setting at tt, ss_cold and ff_hot, two samples each, with no stopped transient (CI run of commit 2c6220e on a clean clone, schematic oscillator) | met |
 
-The short benches `clock_edges` (bias and the oscillator alone, under falling DATA edges of 1 ns to 1 us and swept realigning edges, in the receiver check's trapezoidal setting, the trims' gear setting and gear at 2 ns) and `digital_path` (the receiver deck with no carrier, the frame pulled from DETN at each corner's '1' level) carry the bit clock's failures into benches of seconds; their results on the landed and the rebuilt oscillator are in doc/design_notes.rst. A check transient of the receiver deck that stops with a timestep too small is run again, at most twice, and each rerun is counted in the bench's figures.
+The short benches `clock_edges` (bias and the oscillator alone, under falling DATA edges of 1 ns to 1 us and swept realigning edges, in the receiver check's and the trims' trapezoidal settings at the deck's 5 ns largest step, and gear at 2 ns) and `digital_path` (the receiver deck with no carrier, the frame pulled from DETN at each corner's '1' level) carry the bit clock's failures into benches of seconds; their results on the landed and the rebuilt oscillator are in doc/design_notes.rst. A check transient of the receiver deck that stops with a timestep too small is run again, at most twice, and each rerun is counted in the bench's figures.
 
-The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. The three planted faults (first_sample_rule in the correlator, trim_weight in the oscillator, match_tank_capacitor in the match that the model reads) were rerun by the same run, and all three were caught. In the same run the drawn core (`signoff/afe.toml`) gave SIGNOFF PASS: zero DRC errors, an LVS match with 87 extracted MOS devices, every baseband tail keeping its headroom, and its layout fault caught. The crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, and `make test` passed 195 tests. `signoff/abbwake.toml` passed 25 of its 26 specification rows and gave SIGNOFF OPEN, with clock_edges listed in `signoff/pending`. The whole of `.ci/run` exited 0 in 42.4 minutes of wall time on 8 cores (a clone outside the project's folder, so the lock check had no ../shared and was not applicable; a second run on a clean clone of commit f84acc5 beside the project, the same design, exited 0 in 41.9 minutes with nothing else running, the same verdicts and figures, and the lock check passed), with `afe.toml` and `crossings.toml` running beside the specification table, and with eight simulations of `make seeds` and `make step-check` beside it at the lowest priority (about 2 % of a core each while CI ran). The receiver runs took 1149 to 1210 CPU seconds for the same 1.12 to 1.17 million check iterations that took 765 to 903 s in the run of commit 5733ef2 (31.2 minutes, 215 MOS devices against 198 now); the receiver runs of commit ce3327f, rerun on this machine the same day beside other simulations, took 1235 to 1287 s, so most of the difference is the machine's that day, and the two wall times do not compare the designs. Timed on the same machine and day, each beside seven other receiver simulations, the receiver at tt took 1292 CPU seconds on the deck of commit ce3327f and 1146 s on that of 45bc27b, 11 % less for the same 1.14 million check iterations. No receiver, false-wake or ripple check stopped in this run. Rows still open, and every part not built yet, are listed in `signoff/pending`.
+The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. In the run of `.ci/run` on a clean clone of commit 2c6220e beside the project (`CI=true` and an empty HOME, 8 cores, with `make step-check` beside it at the lowest priority), `signoff/abbwake.toml` passed all 26 specification rows, the lock and the three planted faults, and gave SIGNOFF PASS; the stretch row detection_probability stays missed and is listed in `signoff/pending`. The drawn core (`signoff/afe.toml`) and the crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, `make test` passed 199 tests, and `.ci/run` exited 0 in 46.4 minutes of wall time (2784 s); the longest receiver run took 1726 CPU seconds. The trims and checks now run trap at a largest step of 5 ns, which costs a receiver run about 7 % more than the 100 ns step (design notes). `make step-check` on the same commit gave the same 34 edges at the chosen step and at half of it, largest shift 22.0 ns. Where CI itself runs, this design's time is not yet known (listed in `signoff/pending`). Rows still open, and every part not built yet, are listed in `signoff/pending`.
 
 ## Set-up and use
 
