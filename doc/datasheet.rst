@@ -427,7 +427,7 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - %
      - C5
 
-The threshold ratio is the testbench's estimate: the 14.5 codes between the balance point and the trimmed code, times the single step at the crossing code, over the '1' level. The DAC's binary weights are uneven (design notes, section Threshold DAC), and the step at the crossing code of run R is smaller than the mean step, which makes the estimate low.
+The threshold ratio is the testbench's estimate: the 14.5 codes between the balance point and the trimmed code, times the single step at the crossing code, over the '1' level. The DAC's binary weights are uneven (design notes, section Threshold DAC), and the step at the crossing code of run R is smaller than the mean step, which makes the estimate low. From commit 2c6220e the receiver bench reads the ratio in the check transient instead (the trimmed idle DETP - DETN against the '1' level): 0.366 at tt nominal, where the codes gave 0.198 (design notes, Threshold ratio read in the check transient).
 
 In run C5 the receiver woke in all seven receiver runs, at every corner and sample, 88.0 to 88.5 us after release, gave no false wake at any corner and no wake or DATA edge under the supply ripple at any corner, and drew at most 82.9 nA in power-down (ff_hot sample 1). No receiver, false-wake or ripple check stopped in that run; three of the fifteen digital-path checks stopped with a timestep too small and finished when run again. Such a stop is one Newton attempt of ngspice that diverged into NaN inside the PSP model, and it can come at any fast edge (design notes). The threshold settles within 0.21 % by 48 us after release from the leakage balance of the DAC reference in power-down; a part whose reference has been discharged, as in the first seconds after the supply comes up, may start with its threshold up to 7 % off at ss_cold. The running supply current of the oscillator and correlator is not yet measured.
 
