@@ -15,7 +15,7 @@ The detector, the threshold DAC, both baseband stages and their bias filters for
     L-match   |  | + rep. |<--+       +-------+        +-------+               |         +------------+    |           |
     (off chip)|  +--------+   |  threshold DAC <-- THR[6:0]    start-up timer  |                           v           v
               +---------------+------------------------------------------------+                     +----------+ START +------------+
-    IREF ---> bias (feeds all blocks, PD turns it off)                                                | relaxosc |------>| correlator |--> WAKE
+    IREF ---> bias (feeds all blocks, PD turns off its mirrors)                                       | relaxosc |------>| correlator |--> WAKE
     PD -----> bias, afe, comparator, relaxosc, correlator                                      STOP ->| FTRIM    |  CLK  | SIG LEN40  |
                                                                                                       +----------+------>| TOL PD     |
                                                                                                                          +------------+
@@ -95,6 +95,8 @@ VDD is 1.08 to 1.32 V and the junction temperature 0 to 70 C. The receiver testb
 
 IREF is a 1 uA current that the chip's reference drives into the pin and the macro sinks to VSS. The testbenches model its source as 1 uA in parallel with 10 Mohm and 1 pF to VDD, and no other source impedance or current was simulated. Current ripple on IREF above about 40 kHz is filtered inside the afe.
 
+The supply, always-on and power-down currents in this datasheet are VDD currents. The macro sinks IREF in power-down too, through the diode-connected reference NMOS of bias, which PD leaves on, so the reference current (1 uA) keeps flowing while PD is high unless the chip turns it off.
+
 PD must be asserted while VDD ramps up. The oscillator's run latch has no defined state at a bare power-up, and PD clears it.
 
 Operation
@@ -146,7 +148,7 @@ The mean of the two codes cancels the comparator's hysteresis and is the code at
      - Range
    * - THR
      - -64 to 63, two's complement, 0 is the design threshold
-     - 0.94 mV at the detector output at the crossing code, tt (run R)
+     - 1.16 mV at the detector output at the crossing code, where bit 0 alone changes; schematic afe, tt (P)
      - 1186 mV or more at the comparator input on the smaller side, 10.6 times the offset's sigma (CI)
    * - FTRIM
      - 0 to 63, 32 is untrimmed; the oscillator testbench chose 8, 23 and 47 at ss_cold, tt and ff_hot (C5)
@@ -181,7 +183,7 @@ To retune the match for another core, the rfin testbench (``signoff sim signoff/
 Electrical characteristics
 --------------------------
 
-Each figure below names the run that made it. Minimum and maximum are taken over the corners and mismatch samples that the run holds, and typical is at tt. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs). Every run that holds the afe has it extracted from its layout. The comparator, bias and oscillator are schematics, and the receiver runs co-simulate the correlator from its RTL.
+Each figure below names the run that made it. Minimum and maximum are taken over the corners and mismatch samples that the run holds, and typical is at tt. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives at wcs) and ff_hot (ff, 1.32 V, 70 C, passives at bcs). Every run that holds the afe has it extracted from its layout, except P, which holds its schematic. The comparator, bias and oscillator are schematics, and the receiver runs co-simulate the correlator from its RTL.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +201,8 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - The run of ``.ci/run`` on a clean clone of commit 5733ef2: the rebuilt whole-bit oscillator with its own bias branch and a dump latch, the receiver benches' signature 10010100 and their reruns of a stopped check.
    * - C5
      - The run of ``.ci/run`` on a clean clone of commit 45bc27b: the oscillator's dump held by a pulse stretcher, MIM capacitors in relaxosc and bias, 300 fF on the run latch; the present design.
+   * - P
+     - An operating point of bias and the afe schematic at tt, stepping THR, with the present design's bias and afe (design notes, Threshold ratio read in the check transient). Single codes move DETP - DETN by 1.16 mV (bit 0 alone) to 3.79 mV.
    * - R
      - ``make curves-receiver`` (receiver testbench at tt, no mismatch sample) on commit 9e903e8, which has the afe's start-up path but not the comparator's start-up hold.
    * - D
@@ -224,49 +228,49 @@ Each figure below names the run that made it. Minimum and maximum are taken over
      - Unit
      - Run
    * - Always-on supply current
-     - PD released, no RF, oscillator idle
+     - VDD alone, PD released, no RF, oscillator idle
      -
      - 4.00
      -
      - uA
      - CI
    * - Always-on supply current
-     - as above
+     - VDD alone, PD released, no RF, oscillator idle
      -
      - 4.05
      -
      - uA
      - R
    * - Power-down current
-     - PD high, tt and both ff_hot samples
+     - VDD alone, PD high, tt and both ff_hot samples
      - 4.3
      - 4.3
      - 78
      - nA
      - CI
    * - Power-down current
-     - PD high
+     - VDD alone, PD high
      -
      - 5.2
      -
      - nA
      - R
    * - Power-down current
-     - PD high, tt, both tt and ss_cold samples, ff_hot sample 1
+     - VDD alone, PD high, tt, both tt and ss_cold samples, ff_hot sample 1
      - 0.50
      - 5.2
      - 89.3
      - nA
      - C3
    * - Power-down current
-     - PD high, tt and two samples at each corner
+     - VDD alone, PD high, tt and two samples at each corner
      - 0.48
      - 4.6
      - 82.9
      - nA
      - C5
    * - Always-on supply current
-     - PD released, no RF, oscillator idle, tt and both tt samples
+     - VDD alone, PD released, no RF, oscillator idle, tt and both tt samples
      - 4.56
      - 4.61
      - 4.62
@@ -429,7 +433,7 @@ Each figure below names the run that made it. Minimum and maximum are taken over
 
 The threshold ratio is the testbench's estimate: the 14.5 codes between the balance point and the trimmed code, times the single step at the crossing code, over the '1' level. The DAC's binary weights are uneven (design notes, section Threshold DAC), and the step at the crossing code of run R is smaller than the mean step, which makes the estimate low. From commit 2c6220e the receiver bench reads the ratio in the check transient instead (the trimmed idle DETP - DETN against the '1' level): 0.366 at tt nominal, where the codes gave 0.198 (design notes, Threshold ratio read in the check transient).
 
-In run C5 the receiver woke in all seven receiver runs, at every corner and sample, 88.0 to 88.5 us after release, gave no false wake at any corner and no wake or DATA edge under the supply ripple at any corner, and drew at most 82.9 nA in power-down (ff_hot sample 1). No receiver, false-wake or ripple check stopped in that run; three of the fifteen digital-path checks stopped with a timestep too small and finished when run again. Such a stop is one Newton attempt of ngspice that diverged into NaN inside the PSP model, and it can come at any fast edge (design notes). The threshold settles within 0.21 % by 48 us after release from the leakage balance of the DAC reference in power-down; a part whose reference has been discharged, as in the first seconds after the supply comes up, may start with its threshold up to 7 % off at ss_cold. The running supply current of the oscillator and correlator is not yet measured.
+In run C5 the receiver woke in all seven receiver runs, at every corner and sample, 88.0 to 88.5 us after release, gave no false wake at any corner and no wake or DATA edge under the supply ripple at any corner, and drew at most 82.9 nA from VDD in power-down (ff_hot sample 1). No receiver, false-wake or ripple check stopped in that run; three of the fifteen digital-path checks stopped with a timestep too small and finished when run again. Such a stop is one Newton attempt of ngspice that diverged into NaN inside the PSP model, and it can come at any fast edge (design notes). The threshold settles within 0.21 % by 48 us after release from the leakage balance of the DAC reference in power-down; a part whose reference has been discharged, as in the first seconds after the supply comes up, may start with its threshold up to 7 % off at ss_cold. The running supply current of the oscillator and correlator is not yet measured.
 
 Curves
 ------

@@ -9,7 +9,7 @@ abbwake is a wake-up receiver hard macro for IHP SG13G2. It watches a 750 MHz on
  L-match  |  | + rep. |<--+       +-------+        +-------+                     |         +------------+    |            |
  (bench)  |  +--------+   |  threshold DAC <-- THR[6:0]                          |                           v            v
           +---------------+------------------------------------------------------+                     +----------+ START +------------+
- IREF --> bias (feeds every block; PD turns it off)                                                    | relaxosc |------>| correlator |--> WAKE
+ IREF --> bias (feeds every block; PD turns off its mirrors)                                           | relaxosc |------>| correlator |--> WAKE
  PD ----> bias, afe, comparator, relaxosc, correlator                                           STOP ->| FTRIM    |  CLK  | SIG LEN40  |
                                                                                                        +----------+------>| TOL PD     |
                                                                                                                           +------------+
@@ -26,8 +26,8 @@ Every figure below is from the run of `.ci/run` on a clean clone of commit 45bc2
 | wake_typical | wake at -44 dBm, tt | woke, 88.1 us after PD release | met |
 | wake_every_corner | wake at every corner, 2 samples each | woke in all 6 runs, 88.0 to 88.5 us, with no rerun of a check | met |
 | wake_latency | 100 us or less | 88.5 us (ss_cold sample 2) | met |
-| powerdown_current | 100 nA or less | 82.9 nA (ff_hot sample 1) | met |
-| always_on_current | 6 uA or less, tt | 4.61 uA | met |
+| powerdown_current | 100 nA or less | 82.9 nA (ff_hot sample 1) from VDD; IREF (1 uA) not included, and it flows in power-down too | met |
+| always_on_current | 6 uA or less, tt | 4.61 uA from VDD; IREF (1 uA) not included, and it flows in power-down too | met |
 | no_false_wake | no wake, two bits wrong at -30 dBm, TOL = 0 | no wake at tt, ss_cold and ff_hot | met |
 | ripple_no_wake | no wake and no DATA edge with 30 mV, 10 MHz ripple | no wake and no DATA edge at tt, ss_cold and ff_hot | met |
 | baseband_psrr | 40 dB or more, 5 samples a corner | 47.1 dB (ss_cold sample 5) | met |
@@ -74,7 +74,7 @@ make test              # installs the Python packages and runs the project's own
 |---|---|---|
 | VDD, VSS | supply | 1.2 V, shared with the sensor chip's logic |
 | RFIN | input | RF from the off-core L-match; DC-blocked on chip |
-| IREF | input | 1 uA reference current sunk by the macro |
+| IREF | input | 1 uA reference current sunk by the macro, in power-down too |
 | PD | input | power-down, active high; stops every block, clears the oscillator and resets the correlator |
 | THR[6:0] | input | threshold trim, static, two's complement; code 0 is the untrimmed design threshold and a positive code raises it |
 | FTRIM[5:0] | input | oscillator frequency trim, static; code 32 is untrimmed and a higher code lowers the frequency |
