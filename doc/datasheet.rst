@@ -95,7 +95,7 @@ VDD is 1.08 to 1.32 V and the junction temperature 0 to 70 C. The receiver testb
 
 IREF is a 1 uA current that the chip's reference drives into the pin and the macro sinks to VSS. The testbenches model its source as 1 uA in parallel with 10 Mohm and 1 pF to VDD, and no other source impedance or current was simulated. Current ripple on IREF above about 40 kHz is filtered inside the afe.
 
-The supply, always-on and power-down currents in this datasheet are VDD currents. The macro sinks IREF in power-down too, through the diode-connected reference NMOS of bias, which PD leaves on, so the reference current (1 uA) keeps flowing while PD is high unless the chip turns it off.
+The supply, always-on and power-down currents in this datasheet are VDD currents. The macro sinks IREF in power-down too (Ports), so the reference current (1 uA) keeps flowing while PD is high unless the chip turns it off.
 
 PD must be asserted while VDD ramps up. The oscillator's run latch has no defined state at a bare power-up, and PD clears it.
 
@@ -202,7 +202,7 @@ Each figure below names the run that made it. Minimum and maximum are taken over
    * - C5
      - The run of ``.ci/run`` on a clean clone of commit 45bc27b: the oscillator's dump held by a pulse stretcher, MIM capacitors in relaxosc and bias, 300 fF on the run latch; the present design.
    * - P
-     - An operating point of bias and the afe schematic at tt, stepping THR, with the present design's bias and afe (design notes, Threshold ratio read in the check transient). Single codes move DETP - DETN by 1.16 mV (bit 0 alone) to 3.79 mV.
+     - An operating point of the present design's bias and afe schematic at tt, stepping THR (design notes, Threshold ratio read in the check transient).
    * - R
      - ``make curves-receiver`` (receiver testbench at tt, no mismatch sample) on commit 9e903e8, which has the afe's start-up path but not the comparator's start-up hold.
    * - D
