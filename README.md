@@ -55,7 +55,7 @@ Every figure below is from the run of `.ci/run` on a clean clone of commit 45bc2
 
 The short benches `clock_edges` (bias and the oscillator alone, under falling DATA edges of 1 ns to 1 us and swept realigning edges, in the receiver check's and the trims' trapezoidal settings at the deck's 5 ns largest step, and gear at 2 ns) and `digital_path` (the receiver deck with no carrier, the frame pulled from DETN at each corner's '1' level) carry the bit clock's failures into benches of seconds; their results on the landed and the rebuilt oscillator are in doc/design_notes.rst. A check transient of the receiver deck that stops with a timestep too small is run again, at most twice, and each rerun is counted in the bench's figures.
 
-The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. In the run of `.ci/run` on a clean clone of commit 2c6220e beside the project (`CI=true` and an empty HOME, 8 cores, with `make step-check` beside it at the lowest priority), `signoff/abbwake.toml` passed all 26 specification rows, the lock and the three planted faults, and gave SIGNOFF PASS; the stretch row detection_probability stays missed and is listed in `signoff/pending`. The drawn core (`signoff/afe.toml`) and the crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, `make test` passed 199 tests, and `.ci/run` exited 0 in 46.4 minutes of wall time (2784 s); the longest receiver run took 1726 CPU seconds. The trims and checks now run trap at a largest step of 5 ns, which costs a receiver run about 7 % more than the 100 ns step (design notes). `make step-check` on the same commit gave the same 34 edges at the chosen step and at half of it, largest shift 22.0 ns. Where CI itself runs, this design's time is not yet known (listed in `signoff/pending`). Rows still open, and every part not built yet, are listed in `signoff/pending`.
+The datasheet (doc/datasheet.rst) is the reference manual for integrating the macro. In the run of `.ci/run` on a clean clone of commit 2c6220e beside the project (`CI=true` and an empty HOME, 8 cores, with `make step-check` beside it at the lowest priority), `signoff/abbwake.toml` passed all 26 specification rows, the lock and the three planted faults, and gave SIGNOFF PASS; the stretch row detection_probability stays missed and is listed in `signoff/pending`. The drawn core (`signoff/afe.toml`) and the crossings (`signoff/crossings.toml`) gave SIGNOFF PASS, `make test` passed 199 tests, and `.ci/run` exited 0 in 46.4 minutes of wall time (2784 s); the longest receiver run took 1726 CPU seconds. The trims and checks now run trap at a largest step of 5 ns, which costs a receiver run about 7 % more than the 100 ns step (design notes). `make step-check` on the same commit gave the same 34 edges at the chosen step and at half of it, largest shift 22.0 ns. A later run of `.ci/run` on a clean clone of commit ea1162f (the same design, with only documents changed) again gave SIGNOFF PASS for all three configurations and 199 passed tests and exited 0, but took 98.9 minutes of wall time on the same 8-core machine; its receiver runs took 2707 to 4034 CPU seconds, the longest at ss_cold sample 2, which reran one trim and one check. Where CI itself runs, commit 98a79eb, which holds this design, passed in 45.1 minutes; the margin under 75 minutes is listed in `signoff/pending`. Rows still open, and every part not built yet, are listed in `signoff/pending`.
 
 ## Set-up and use
 
